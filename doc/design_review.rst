@@ -1,0 +1,162 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst    findings of the plan reviews and what covers them
+   ---------------------------------------------------------------------------
+
+=====================
+becktile design review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before design work, and a second reading of the plan
+and the specification added the cases S1 to S3. The table below gives each
+finding with the case that fails, its severity, the fix taken and the test or
+run that covers it. A finding whose part is not built yet is marked open, with
+the part that will cover it and its key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Bottom-plate drivers built as inverters keep either the VREF or the
+       VSS device on while tracking. With SUB[6] high and VIN = 0 the
+       64-unit group sits on a divider between VREF and VIN, and VREF
+       feeds VIN.
+     - serious
+     - NAND and NOR drivers gated by ``sample``, so both devices are off
+       while tracking and break before make on every edge.
+     - Open. ``bp_switch`` is not drawn. The ``track`` bench
+       (``track_error_lsb``) and a check that every bottom plate ends
+       tracking within 0.25 LSB of VIN will cover it
+       (``sar_core:spec:track_*``).
+   * - R2
+     - Removing one unit from the 128-unit MSB net was argued, but no net
+       holds 128 units, and a layout-only change fails LVS, which leaves the
+       linearity row without a clean netlist.
+     - serious
+     - One weight list, ``design/weights.tcl``, read by the tiler and by the
+       netlist script. The fault edits that list, so LVS stays clean.
+     - Partly. ``layout/cdac.tcl`` and ``netlist/cdac_netlist.tcl`` both read
+       the list, ``tests/test_netlist.py`` checks the typed-out units, and
+       signoff's lvs of ``cdac`` passes. The ``msb_unit_removed`` fault waits
+       for the linearity bench (``becktile:fault:msb_unit_removed``).
+   * - R3
+     - ``.noise`` at CLK high sits at the metastable point (4.7 LSB rms, no
+       meaning), and a transient probit fit only measures the bandwidth of
+       injected noise and does not repeat.
+     - serious
+     - ``.noise`` with the bias frozen at mid-integration, a trnoise probit
+       fit as cross-check, and a gating figure that repeats for a fixed seed.
+     - Open. ``noise`` bench and its repeat test (``sar_core:spec:noise``).
+   * - R4
+     - Evaluating while CLK is high with the DAC switching on the rising
+       edge leaves nanoseconds of settling before the decision.
+     - serious
+     - CLK is the inverse of the register clock, so the DAC has half a
+       period (5 us).
+     - Open. ``settle`` and ``carry`` benches (``sar_core:spec:settle``,
+       ``sar_core:spec:carry``).
+   * - R5
+     - Transistor-level ramps, a 64-point FFT and both-mode energy runs at
+       four corners take hours against a 60-minute CI.
+     - serious
+     - One conversion per corner in CI, short forms of ``fft`` and
+       ``energy``, full forms outside CI, ``minutes`` set from measured times.
+     - Partly. CI time is measured for each change. With ``cdac`` only, the
+       whole ``make test`` took 25 s on 8 cores.
+   * - R6
+     - An NMOS-only top-plate reset lets ``top`` reach 2.43 V at
+       ss_1v62_m40c on a full-scale VIN step and fall below VSS on a falling
+       one.
+     - serious
+     - CMOS reset with half-size dummies on both devices, sized against the
+       VIN gates.
+     - Open. ``track`` bench, rows ``track_overshoot`` and
+       ``track_undershoot`` (``sar_core:spec:track_*``).
+   * - R7
+     - A transmission gate is weakest just above VCM, not at full scale, so a
+       full-scale tracking step hides a 2.1 LSB error at 0.88 V.
+     - serious
+     - VIN gates sized at 0.80 V to 0.95 V at ss_1v62_m40c.
+     - Open. ``track`` bench, row ``track_error``.
+   * - R8
+     - Signoff runs only benches that a row names, so ``energy2b`` and
+       ``carry`` would never run.
+     - serious
+     - Project rows for ``energy2b``, ``carry`` and ``track``.
+     - The rows are written in ``signoff/sar_core.toml``. Each fails as
+       having no bench yet and stands in ``signoff/pending``.
+   * - R9
+     - Short-channel PMOS devices leak 135 to 206 nA per um at
+       ff_1v98_125c, so weight-scaled widths leak 9.4 uA in the MSB test
+       state.
+     - serious
+     - L of at least 0.35 um on every PMOS that can be off with VREF or VDD
+       across it, widths set by settling.
+     - Open. ``current`` bench at ff_1v98_125c (``sar_core:spec:current``).
+   * - M1
+     - capm.2a was taken as the pitch rule, but capm.11 (1.34 um from a MiM
+       cap to unrelated metal3) sets it.
+     - minor
+     - Unit pitch of 7.88 um: 4 um cap, 1.34 um of clearance on each side and
+       a 1.20 um shield channel.
+     - ``cdac`` passes signoff's drc (Magic's full rules and the kit's
+       KLayout deck), and the tiler tests build four arrays DRC-clean.
+   * - M2
+     - Parasitics lower the split saving to about 37.0 %, at the stretch
+       limit.
+     - minor
+     - The limit stays. An unmet figure is recorded as unmet.
+     - Open. ``energy`` bench (``becktile:stretch:energy_saving``).
+   * - M3
+     - In conventional mode a sub dummy left out of the MSB group loses
+       code 127.
+     - minor
+     - The sub dummy switches with the SUB group in conventional mode.
+     - Open. XSPICE register model, not written.
+   * - M4
+     - The top net must drop through via3 to the comparator over top-net
+       metal3, so a plain shield rule fails a clean layout.
+     - minor
+     - One named exit cell, exempted and tested.
+     - Partly. The tiler draws the only exit of the top net as the cell
+       ``cdac_exit``. The shield part of the layout check is not written
+       (``becktile:check:layout``).
+   * - M5
+     - Settling or comparator memory at the 127/128 transition is invisible
+       to a loop that uses only weights.
+     - minor
+     - The ``carry`` row.
+     - Open. ``carry`` bench (``sar_core:spec:carry``).
+   * - S1
+     - Off top-plate reset devices leak from ``top`` for a whole conversion
+       when VIN is at a rail, and no row measured it.
+     - serious
+     - Row ``hold_droop``: with VIN at either rail, at most 0.25 LSB lost
+       from ``top`` over a whole conversion, at every corner. Both reset
+       devices are sized for it.
+     - Open. The reset switch is not drawn (``sar_core:spec:hold_droop``).
+   * - S2
+     - A register that keeps the old word while tracking drives ``top`` past
+       a rail when SAMPLE falls, and the charge lost cannot be restored.
+     - serious
+     - MAIN all low and SUB all high are set while SAMPLE is high, before
+       SAMPLE falls. Rows ``rail_alternation_shift`` and
+       ``rail_alternation_excursion`` convert VIN at VREF and 0 in turn.
+     - Open. The register model and the ``alternate`` bench are not written
+       (``sar_core:spec:rail_alternation_*``).
+   * - S3
+     - A behavioural loop that knows only bit weights and comparator noise
+       can pass the ENOB row while a transistor-level core misses it.
+     - serious
+     - ``fft.enob`` comes only from transistor-level conversions at each
+       corner. The behavioural short form prints ``enob_model``.
+     - Open. ``fft`` bench (``becktile:stretch:enob``).
