@@ -138,24 +138,40 @@ the part that will cover it and its key in ``signoff/pending``.
      - Open. ``carry`` bench (``sar_core:spec:carry``).
    * - S1
      - Off top-plate reset devices leak from ``top`` for a whole conversion
-       when VIN is at a rail, and no row measured it.
+       when VIN is at a rail, and no row measured it. A 2 um/0.15 um PMOS
+       with 1 um/0.15 um NMOS loses 580 fC in the MSB period at
+       ff_1v98_125c (8.5 LSB), because the plan's length rule does not
+       reach a device with only VREF/2 across it. At L = 0.25 um and above
+       every candidate stays under 0.16 LSB over 80 us at every corner.
      - serious
      - Row ``hold_droop``: with VIN at either rail, at most 0.25 LSB lost
        from ``top`` over a whole conversion, at every corner. Both reset
-       devices are sized for it.
+       devices get L of at least 0.25 um. The study proposes N 4/0.5 with
+       P 2/0.5 (31 kohm at ss_1v62_m40c, 0.12 LSB over 80 us at
+       ff_1v98_125c).
      - Open. The reset switch is not drawn (``sar_core:spec:hold_droop``).
+       Figures from ``doc/review_study`` (``gen_leak.sh``, ``gen_cand.sh``,
+       ``gen_ron.sh``, results in its ``results.md``).
    * - S2
-     - A register that keeps the old word while tracking drives ``top`` past
-       a rail when SAMPLE falls, and the charge lost cannot be restored.
+     - A register that keeps the old word while tracking drives ``top``
+       past a rail when SAMPLE falls (2.28 V and -0.65 V at ss_1v62_m40c
+       with a 10 % top parasitic). The off reset devices then conduct, and
+       the later MSB test word leaves errors of 2 to 112 LSB over the
+       corners. Sizing the reset switch cannot cure it.
      - serious
-     - MAIN all low and SUB all high are set while SAMPLE is high, before
-       SAMPLE falls. Rows ``rail_alternation_shift`` and
+     - MAIN all low and SUB all high are set while SAMPLE is high, settled
+       before SAMPLE falls. Rows ``rail_alternation_shift`` and
        ``rail_alternation_excursion`` convert VIN at VREF and 0 in turn.
      - Open. The register model and the ``alternate`` bench are not written
-       (``sar_core:spec:rail_alternation_*``).
+       (``sar_core:spec:rail_alternation_*``). Figures from
+       ``doc/review_study`` (``gen_case2.sh``, results in its
+       ``results.md``).
    * - S3
      - A behavioural loop that knows only bit weights and comparator noise
-       can pass the ENOB row while a transistor-level core misses it.
+       can pass the ENOB row while a transistor-level core misses it. The
+       locked row asks for an FFT at transistor level, and the plan's
+       gating form in CI was behavioural. This case was read from the plan
+       and not simulated.
      - serious
      - ``fft.enob`` comes only from transistor-level conversions at each
        corner. The behavioural short form prints ``enob_model``.

@@ -6,9 +6,9 @@ namespace eval becktile {
     variable home [file dirname [file normalize [info script]]]
 }
 
-source [file join $becktile::home place.tcl]
-if {[info commands ::magic::paint] ne "" || [info commands paint] ne ""} {
-    source [file join $becktile::home cc_array.tcl]
+# Placement runs in any Tcl; the drawing procedures need Magic when called.
+foreach part {place paint cc_array guard_ring} {
+    source [file join $becktile::home $part.tcl]
 }
 
 package provide becktile 0.1

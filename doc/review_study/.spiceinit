@@ -1,0 +1,6 @@
+* ------------------------------------------------------------
+* .spiceinit    ngspice settings for the review study decks
+* ------------------------------------------------------------
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
