@@ -2,12 +2,13 @@
 # Makefile    builds, tests and signs off becktile's sar_core
 # ---------------------------------------------------------------------------
 
-PYTHON ?= python3
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
 MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 TILER   = $(wildcard tcl/becktile/*.tcl)
 LEAVES  = $(wildcard cells/*.mag)
 
-.PHONY: all netlist layout test signoff pending clean
+.PHONY: all netlist layout check-layout test signoff pending clean
 
 all: netlist layout
 
@@ -20,16 +21,25 @@ netlist/cdac.spice: netlist/cdac_netlist.tcl design/weights.tcl cells/cap_unit.s
 
 # ----------------------------------------------------------------- layout ---
 
-layout: build/mag/cdac.mag
+layout: build/mag/cdac.mag build/mag/comparator.mag
 
 build/mag/cdac.mag: layout/cdac.tcl design/weights.tcl $(TILER) $(LEAVES)
 	$(MAGIC) layout/cdac.tcl </dev/null
+
+build/mag/comparator.mag build/gds/comparator.gds: layout/comparator.tcl $(TILER) $(LEAVES)
+	$(MAGIC) layout/comparator.tcl </dev/null
+
+# ----------------------------------------------------------- layout check ---
+
+check-layout: build/gds/comparator.gds
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/comparator.gds comparator
 
 # ------------------------------------------------------------------- test ---
 
 test: all
 	tclsh tests/tcl/all.tcl
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory check-layout
 	signoff run signoff/sar_core.toml
 	@$(MAKE) --no-print-directory pending
 

@@ -52,8 +52,10 @@ proc becktile::RingSpans {from to length} {
 }
 
 # Pieces of a closed ring around the box {x1 y1 x2 y2} (um), whose inner edge
-# is ring_box of it. Returns {cell x y angle} for each piece, with x y the
-# lower-left corner of the placed outline and angle 0 or 90.
+# is ring_box of it. Returns {cell x y orientation} for each piece, with x y
+# the lower-left corner of the placed outline. Straight pieces are 0 or 90
+# (clockwise); a corner cell joins its right and top sides, so the other
+# corners are mirrored (h, v) or turned by 180.
 proc becktile::ring_segments {box type} {
     variable ring_leaf
     if {$type ni {ptap ntap}} {
@@ -66,8 +68,8 @@ proc becktile::ring_segments {box type} {
     set bottom [snap [expr {$y1 - $width}]]
 
     set pieces {}
-    foreach {x y} [list $left $bottom $x2 $bottom $left $y2 $x2 $y2] {
-        lappend pieces [list ${type}_corner $x $y 0]
+    foreach {x y orientation} [list $left $bottom 0 $x2 $bottom h $left $y2 v $x2 $y2 180] {
+        lappend pieces [list ${type}_corner $x $y $orientation]
     }
     foreach start [RingSpans $x1 $x2 $length] {
         lappend pieces [list ${type}_seg $start $bottom 0]
@@ -83,13 +85,13 @@ proc becktile::ring_segments {box type} {
 # Outline {x1 y1 x2 y2} of one placed piece.
 proc becktile::piece_outline {piece} {
     variable ring_leaf
-    lassign $piece cell x y angle
+    lassign $piece cell x y orientation
     set width  [dict get $ring_leaf width]
     set length [dict get $ring_leaf length]
     if {[string match *_corner $cell]} {
         return [list $x $y [expr {$x + $width}] [expr {$y + $width}]]
     }
-    if {$angle == 90} {
+    if {$orientation == 90} {
         return [list $x $y [expr {$x + $width}] [expr {$y + $length}]]
     }
     return [list $x $y [expr {$x + $length}] [expr {$y + $width}]]
@@ -108,16 +110,16 @@ proc becktile::guard_ring {name box type} {
     if {[llength [cellname list children $name]] > 0} {
         error "becktile::guard_ring: cell $name already holds instances"
     }
+    # origin of each orientation relative to the outline's lower-left
+    set length [dict get $ring_leaf length]
+    set width  [dict get $ring_leaf width]
+    set origin [dict create 0 {0 0} 90 [list 0 $length] h [list $width 0] \
+        v [list 0 $width] 180 [list $width $width]]
     set index 0
     foreach piece $pieces {
-        lassign $piece cell x y angle
-        box values [num $x]um [num $y]um [num $x]um [num $y]um
-        if {$angle == 90} {
-            getcell $cell 90
-        } else {
-            getcell $cell
-        }
-        identify ${cell}_$index
+        lassign $piece cell x y orientation
+        lassign [dict get $origin $orientation] dx dy
+        place_cell $cell ${cell}_$index [expr {$x + $dx}] [expr {$y + $dy}] $orientation
         incr index
     }
 

@@ -1,0 +1,91 @@
+# ---------------------------------------------------------------------------
+# test_leaf_cells.py    tap pieces and pair cells: DRC and LVS
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT, run_magic
+
+# The pair cells carry no tap, so alone they break the latch-up rules
+# (LU.2, LU.3) and nwell.4; the guard ring is what satisfies them, so they
+# are checked inside one.
+RING = """
+lappend auto_path {%(tcl)s}
+package require becktile
+addpath {%(cells)s}
+becktile::guard_ring ring {0 0 6.6 5.6} %(tap)s
+load top
+becktile::place_cell %(cell)s pair 0.8 0.8
+becktile::place_cell ring ring 0 0
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "DRC [llength [drc listall why]]"
+puts [drc listall why]
+quit -noprompt
+"""
+
+ALONE = """
+addpath {%(cells)s}
+load %(cell)s
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "DRC [llength [drc listall why]]"
+puts [drc listall why]
+quit -noprompt
+"""
+
+EXTRACT = """
+load %(cell)s
+extract all
+ext2spice lvs
+ext2spice -o %(cell)s_layout.spice
+quit -noprompt
+"""
+
+
+# Signoff's LVS refuses a cell with no device, so the tap pieces are checked
+# for DRC here.
+@pytest.mark.parametrize("cell", ["ptap_seg", "ptap_corner", "ntap_seg", "ntap_corner"])
+def test_tap_piece_is_clean_alone(leaf_copy, cell):
+    result = run_magic(ALONE % {"cells": leaf_copy, "cell": cell}, leaf_copy)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert re.search(r"^DRC 0$", result.stdout, re.M), result.stdout[-3000:]
+
+
+@pytest.mark.parametrize("cell, tap", [("nfet_pair", "ptap"), ("pfet_pair", "ntap")])
+def test_pair_is_clean_inside_a_ring(leaf_copy, cell, tap):
+    script = RING % {"tcl": ROOT / "tcl", "cells": leaf_copy, "cell": cell, "tap": tap}
+    result = run_magic(script, leaf_copy)
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert re.search(r"^DRC 0$", result.stdout, re.M), result.stdout[-3000:]
+
+
+@pytest.mark.parametrize("cell", ["nfet_pair", "pfet_pair"])
+def test_pair_matches_its_schematic(leaf_copy, cell):
+    result = run_magic(EXTRACT % {"cell": cell}, leaf_copy)
+    assert result.returncode == 0, result.stderr[-2000:]
+    layout = leaf_copy / f"{cell}_layout.spice"
+    assert layout.is_file(), result.stdout[-2000:]
+
+    if shutil.which("netgen") is None:
+        pytest.fail("netgen is not on PATH")
+    setup = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech",
+                         "netgen", "sky130A_setup.tcl")
+    report = leaf_copy / "lvs.out"
+    subprocess.run(["netgen", "-batch", "lvs", f"{layout} {cell}",
+                    f"{ROOT / 'cells' / (cell + '.spice')} {cell}", setup, str(report)],
+                   cwd=leaf_copy, capture_output=True, text=True, timeout=300,
+                   stdin=subprocess.DEVNULL)
+    text = report.read_text()
+    assert "Circuits match uniquely" in text, text[-3000:]
+    devices = [line for line in layout.read_text().splitlines() if line.startswith("X")]
+    assert len(devices) == 4
