@@ -101,7 +101,10 @@ the part that will cover it and its key in ``signoff/pending``.
      - serious
      - L of at least 0.35 um on every PMOS that can be off with VREF or VDD
        across it, widths set by settling.
-     - Open. ``current`` bench at ff_1v98_125c (``sar_core:spec:current``).
+     - Partly. Every PMOS of the comparator is a ``pfet_pair`` finger of
+       L = 0.5 um, and signoff's lvs of ``comparator`` compares the sizes.
+       The ``current`` bench at ff_1v98_125c is not written
+       (``sar_core:spec:current``).
    * - M1
      - capm.2a was taken as the pitch rule, but capm.11 (1.34 um from a MiM
        cap to unrelated metal3) sets it.

@@ -11,6 +11,16 @@ import pytest
 
 from conftest import ROOT, run_magic
 
+DRC = """
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+puts "DRC [llength [drc listall why]]"
+puts [drc listall why]
+quit -noprompt
+"""
+
 # The pair cells carry no tap, so alone they break the latch-up rules
 # (LU.2, LU.3) and nwell.4; the guard ring is what satisfies them, so they
 # are checked inside one.
@@ -22,26 +32,12 @@ becktile::guard_ring ring {0 0 6.6 5.6} %(tap)s
 load top
 becktile::place_cell %(cell)s pair 0.8 0.8
 becktile::place_cell ring ring 0 0
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC [llength [drc listall why]]"
-puts [drc listall why]
-quit -noprompt
-"""
+""" + DRC
 
 ALONE = """
 addpath {%(cells)s}
 load %(cell)s
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "DRC [llength [drc listall why]]"
-puts [drc listall why]
-quit -noprompt
-"""
+""" + DRC
 
 EXTRACT = """
 load %(cell)s

@@ -15,9 +15,10 @@ Two commands build and check the project from a clean clone.
 | command | does |
 |---|---|
 | `make` | builds every layout and netlist from source into `build/` |
-| `make test` | runs the own tests, then `signoff run signoff/sar_core.toml`, then prints `signoff/pending` |
+| `make test` | runs the own tests and layout checks, then `signoff run signoff/sar_core.toml`, then prints `signoff/pending` |
 
-The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, xschem, Tcl 8.6,
+`make check-layout` runs the own layout check alone (every MOS gate inside a
+closed guard ring of its kind). The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, xschem, Tcl 8.6,
 Python 3 with the packages in `requirements.txt`, the sky130A PDK under
 `PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the packages
 and checks that the tools are present.
