@@ -3,15 +3,16 @@
    design_review.rst    findings of the plan reviews and what covers them
    ---------------------------------------------------------------------------
 
-=====================
+======================
 becktile design review
-=====================
+======================
 
 1 Findings
 ==========
 
 The plan was reviewed before design work, and a second reading of the plan
-and the specification added the cases S1 to S3. The table below gives each
+and the specification added the cases S1 to S3. C1 was found while the
+comparator was simulated. The table below gives each
 finding with the case that fails, its severity, the fix taken and the test or
 run that covers it. A finding whose part is not built yet is marked open, with
 the part that will cover it and its key in ``signoff/pending``.
@@ -179,3 +180,16 @@ the part that will cover it and its key in ``signoff/pending``.
      - ``fft.enob`` comes only from transistor-level conversions at each
        corner. The behavioural short form prints ``enob_model``.
      - Open. ``fft`` bench (``becktile:stretch:enob``).
+   * - C1
+     - The NAND SR latch loads ``left`` and ``right`` unequally according to
+       the previous decision (about 8 fF more on the side whose NMOS is on).
+       At tt_1v80_27c the comparator as first written repeated its previous
+       answer for inputs up to +32.9 mV and -30.6 mV.
+     - serious
+     - Two inverter stages of pair cells between the latch nodes and the SR
+       latch. The flip point is then within 1 uV of zero after either
+       decision at tt_1v80_27c, ss_1v62_m40c and ff_1v98_125c.
+     - ``doc/comparator_study`` (``flip.py``, the first circuit kept as
+       ``comparator_as_briefed.spice``, results in its ``results.txt``),
+       without mismatch. The offset bench (``sar_core:spec:offset``) and
+       ``carry`` will cover it over mismatch and at the 127/128 transition.

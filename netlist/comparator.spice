@@ -1,4 +1,5 @@
 * comparator.spice    StrongARM comparator with NAND SR latch
+* ---------------------------------------------------------------------------
 
 .subckt comparator inp inn clk out outb VDD VSS
 

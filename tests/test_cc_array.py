@@ -84,6 +84,20 @@ quit -noprompt
     assert "ERROR becktile::cc_array: 2 net names for 3 weights" in result.stdout
 
 
+def test_reserved_net_name_fails(leaf_copy):
+    script = """
+lappend auto_path {%s}
+package require becktile
+addpath {%s}
+if {[catch {becktile::cc_array bad {1 2} -nets {a VSS}} message]} {
+    puts "ERROR $message"
+}
+quit -noprompt
+""" % (ROOT / "tcl", leaf_copy)
+    result = run_magic(script, leaf_copy)
+    assert "ERROR becktile::cc_array: VSS is not a bottom-plate net name" in result.stdout
+
+
 def test_garbled_weights_fail(leaf_copy):
     script = """
 lappend auto_path {%s}

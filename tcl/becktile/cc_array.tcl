@@ -31,7 +31,7 @@ namespace eval becktile {
 
 # ----------------------------------------------------------------- layout ---
 
-# Returns a dict: rows, cols, pitch, width, height, placement and tracks
+# Returns a dict: rows, cols, pitch, placement and tracks
 # (the largest number of bottom-plate tracks on one side of a row).
 proc becktile::cc_array {name weights args} {
     variable leaf
@@ -55,6 +55,11 @@ proc becktile::cc_array {name weights args} {
     }
     if {[llength [lsort -unique $nets]] != [llength $nets]} {
         error "becktile::cc_array: net names repeat"
+    }
+    foreach reserved {top VSS} {
+        if {$reserved in $nets} {
+            error "becktile::cc_array: $reserved is not a bottom-plate net name"
+        }
     }
 
     lassign [grid $weights] rows cols
@@ -183,7 +188,6 @@ proc becktile::cc_array {name weights args} {
             foreach group $order {
                 dict set tracks $j,$side,$group [dict get $present $group]
             }
-            dict set tracks $j,$side [llength $order]
             dict set tracks $j,$side,order $order
         }
     }
