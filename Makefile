@@ -40,7 +40,7 @@ test: all
 	tclsh tests/tcl/all.tcl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory check-layout
-	signoff run signoff/sar_core.toml
+	$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory pending
 
 signoff: all

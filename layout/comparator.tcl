@@ -89,7 +89,7 @@ foreach net $routed {
 # the rings clears the n-well of the p-tap ring.
 set margin   0.8
 set between  1.6
-set ring     0.6
+set ring     [dict get $becktile::ring_leaf width]
 set nwidth   [dict get $nrow width]
 set pwidth   [dict get $prow width]
 set pairx    [expr {$margin + ($nwidth - [dict get $pair width]) / 2.0}]
@@ -117,10 +117,12 @@ becktile::place_cell comparator_ptap  ptap  0 0
 becktile::place_cell comparator_ntap  ntap  0 0
 
 set right [expr {max([lindex $ptap_outer 2], [lindex $ntap_outer 2])}]
+set riser_width [dict get $becktile::wire riser]
+set riser_pitch [dict get $becktile::wire riser_pitch]
 set riser_x [dict create]
 set k 0
 foreach net $risers {
-    dict set riser_x $net [expr {$right + 0.6 + $k * 0.8}]
+    dict set riser_x $net [expr {$right + 0.6 + $k * $riser_pitch}]
     incr k
 }
 
@@ -139,7 +141,7 @@ foreach {key row x y side ring_net} [list \
     set ends [dict create]
     foreach net [dict get $tracks $key] {
         if {[dict exists $riser_x $net]} {
-            dict set ends $net [expr {[dict get $riser_x $net] + 0.4}]
+            dict set ends $net [expr {[dict get $riser_x $net] + $riser_width}]
         } elseif {$net eq $ring_net} {
             dict set ends $net $side
         }
@@ -161,7 +163,7 @@ set index 1
 foreach net $ports {
     set x [dict get $riser_x $net]
     set top [becktile::riser $x [dict get $taps $net]]
-    becktile::pin $net m3 [expr {$x + 0.2}] [expr {$top - 0.15}] $index
+    becktile::pin $net m3 [expr {$x + $riser_width / 2.0}] [expr {$top - 0.15}] $index
     incr index
 }
 foreach net $risers {

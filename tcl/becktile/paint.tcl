@@ -31,7 +31,6 @@ proc becktile::place_cell {cell instance x y {orientation 0}} {
     identify $instance
 }
 
-
 # Outline of a cell from its FIXED_BBOX property, in um (the kit's magicrc
 # sets a 5 nm internal grid).
 proc becktile::outline {cell} {
