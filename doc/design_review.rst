@@ -15,7 +15,9 @@ and the specification added the cases S1 to S3. C1 was found while the
 comparator was simulated. The table below gives each
 finding with the case that fails, its severity, the fix taken and the test or
 run that covers it. A finding whose part is not built yet is marked open, with
-the part that will cover it and its key in ``signoff/pending``.
+the part that will cover it and its key in ``signoff/pending``. Figures in
+the R and M rows are those of the plan's review. The S and C rows name the
+study that made each figure.
 
 .. list-table::
    :header-rows: 1
@@ -71,8 +73,10 @@ the part that will cover it and its key in ``signoff/pending``.
      - serious
      - One conversion per corner in CI, short forms of ``fft`` and
        ``energy``, full forms outside CI, ``minutes`` set from measured times.
-     - Partly. CI time is measured for each change. With ``cdac`` only, the
-       whole ``make test`` took 25 s on 8 cores.
+     - Partly. CI time is measured for each change. With ``cdac`` and
+       ``comparator`` drawn and no bench, ``bash .ci/run`` on a clean clone
+       of main took 52 s on an 8-core machine (clean-clone run of commit
+       8c1c388).
    * - R6
      - An NMOS-only top-plate reset lets ``top`` reach 2.43 V at
        ss_1v62_m40c on a full-scale VIN step and fall below VSS on a falling
