@@ -32,6 +32,19 @@ def run_magic(script, folder, timeout=600):
     return result
 
 
+@pytest.fixture(scope="session")
+def python_exe():
+    """An interpreter with KLayout's Python module, for the layout checks."""
+    executable = os.environ.get("PYTHON_EXE", "")
+    if not executable:
+        pytest.fail("PYTHON_EXE is not set")
+    probe = subprocess.run([executable, "-c", "import klayout.db"],
+                           capture_output=True, text=True)
+    if probe.returncode != 0:
+        pytest.fail(f"{executable} has no klayout module: {probe.stderr.strip()}")
+    return executable
+
+
 @pytest.fixture
 def leaf_copy(tmp_path):
     """Leaf cells copied to a scratch folder, so extraction writes nothing in cells/."""

@@ -2,7 +2,6 @@
 # test_guard_ring_check.py    guard ring layout check on drawn cases
 # ---------------------------------------------------------------------------
 
-import os
 import subprocess
 
 import pytest
@@ -11,18 +10,6 @@ from conftest import ROOT
 
 CHECK = ROOT / "checks" / "guard_ring.py"
 GENERATOR = ROOT / "tests" / "cases" / "make_rings.py"
-
-
-@pytest.fixture(scope="module")
-def python_exe():
-    executable = os.environ.get("PYTHON_EXE", "")
-    if not executable:
-        pytest.fail("PYTHON_EXE is not set")
-    probe = subprocess.run([executable, "-c", "import klayout.db"],
-                           capture_output=True, text=True)
-    if probe.returncode != 0:
-        pytest.fail(f"{executable} has no klayout module: {probe.stderr.strip()}")
-    return executable
 
 
 @pytest.fixture(scope="module")

@@ -34,17 +34,47 @@ namespace eval becktile {
 # Returns a dict: rows, cols, pitch, placement and tracks
 # (the largest number of bottom-plate tracks on one side of a row).
 proc becktile::cc_array {name weights args} {
-    variable leaf
-    variable rule
+    set options [ArrayOptions $args]
+    set nets [ArrayNets $weights [dict get $options -nets]]
+    set frame [ArrayFrame $weights $nets]
+    set tracks [AssignTracks $frame]
 
+    load $name
+    if {[llength [cellname list children $name]] > 0} {
+        error "becktile::cc_array: cell $name already holds instances"
+    }
+    PlaceSites $frame [dict get $options -unit] [dict get $options -dummy]
+    PaintShield $frame
+    PaintTrunks $frame
+    PaintStubs $frame
+    set land [PaintExit $frame $name]
+    TieDummies $frame
+
+    set buses [BusColumns $frame $tracks]
+    set index [PaintBuses $frame $tracks $buses]
+    PaintTracks $frame $tracks $buses
+    PaintPorts $frame $land $index
+
+    return [dict create rows [dict get $frame rows] cols [dict get $frame cols] \
+        pitch [dict get $frame pitch] placement [dict get $frame placement] \
+        tracks [dict get $tracks count]]
+}
+
+# ---------------------------------------------------------------- options ---
+
+proc becktile::ArrayOptions {arguments} {
     set options [dict create -nets {} -unit cap_unit -dummy cap_dummy]
-    foreach {key value} $args {
+    foreach {key value} $arguments {
         if {![dict exists $options $key]} {
             error "becktile::cc_array: unknown option $key"
         }
         dict set options $key $value
     }
-    set nets [dict get $options -nets]
+    return $options
+}
+
+# Bottom-plate net names, b0 b1 ... when none are given.
+proc becktile::ArrayNets {weights nets} {
     if {$nets eq ""} {
         for {set bit 0} {$bit < [llength $weights]} {incr bit} {
             lappend nets b$bit
@@ -61,50 +91,63 @@ proc becktile::cc_array {name weights args} {
             error "becktile::cc_array: $reserved is not a bottom-plate net name"
         }
     }
+    return $nets
+}
+
+# Placement and outline of the array. Sites are numbered with the dummy
+# ring included, so unit sites run from 1 to rows and 1 to cols.
+proc becktile::ArrayFrame {weights nets} {
+    variable leaf
+    variable rule
 
     lassign [grid $weights] rows cols
     set placement [place $weights $rows $cols]
     check_centroids $placement $rows $cols
 
-    set size    [dict get $leaf size]
-    set stub    [dict get $leaf stub]
-    set channel [dict get $rule channel]
-    set trunk   [dict get $rule trunk]
-    set ring    [dict get $rule ring]
-    set ringr   [dict get $rule ring_right]
-    set gap     [dict get $rule gap]
-    set pitch   [expr {$size + $channel}]
-
-    # site map, ring sites included
     set site [dict create]
     foreach entry $placement {
         lassign $entry row col bit
         dict set site [expr {$row + 1}],[expr {$col + 1}] $bit
     }
+    set size     [dict get $leaf size]
+    set pitch    [expr {$size + [dict get $rule channel]}]
     set last_row [expr {$rows + 1}]
     set last_col [expr {$cols + 1}]
-    set x_end    [expr {$last_col * $pitch + $size}]
-    set y_top    [expr {$last_row * $pitch + $size}]
+    return [dict create rows $rows cols $cols placement $placement site $site \
+        nets $nets pitch $pitch last_row $last_row last_col $last_col \
+        x_end [expr {$last_col * $pitch + $size}] \
+        y_top [expr {$last_row * $pitch + $size}]]
+}
 
-    load $name
-    if {[llength [cellname list children $name]] > 0} {
-        error "becktile::cc_array: cell $name already holds instances"
-    }
+# ------------------------------------------------------------------ sites ---
 
-    # units and dummies
+proc becktile::PlaceSites {frame unit dummy} {
+    dict with frame {}
     for {set j 0} {$j <= $last_row} {incr j} {
         for {set i 0} {$i <= $last_col} {incr i} {
             set x [expr {$i * $pitch}]
             set y [expr {$j * $pitch}]
             if {[dict exists $site $j,$i]} {
-                place_cell [dict get $options -unit] u_${j}_$i $x $y
+                place_cell $unit u_${j}_$i $x $y
             } else {
-                place_cell [dict get $options -dummy] d_${j}_$i $x $y
+                place_cell $dummy d_${j}_$i $x $y
             }
         }
     }
+}
 
-    # shield ring and row channels
+# ----------------------------------------------------------------- shield ---
+
+# Metal3 ring around the array and one channel between each two rows.
+proc becktile::PaintShield {frame} {
+    variable leaf
+    variable rule
+    dict with frame {}
+    set size    [dict get $leaf size]
+    set channel [dict get $rule channel]
+    set ring    [dict get $rule ring]
+    set ringr   [dict get $rule ring_right]
+
     rect m3 [expr {-$ring}] [expr {-$ring}] [expr {$x_end + $ringr}] 0
     rect m3 [expr {-$ring}] $y_top [expr {$x_end + $ringr}] [expr {$y_top + $ring}]
     rect m3 [expr {-$ring}] 0 0 $y_top
@@ -113,16 +156,54 @@ proc becktile::cc_array {name weights args} {
         set y [expr {$j * $pitch + $size}]
         rect m3 0 $y $x_end [expr {$y + $channel}]
     }
+}
 
-    # top-plate trunks, links and spine
-    lassign [dict get $rule spine] spine_x1 spine_x2
-    set spine_x1 [expr {$x_end + $spine_x1}]
-    set spine_x2 [expr {$x_end + $spine_x2}]
-    set half     [expr {($channel - $trunk) / 2.0}]
+# ------------------------------------------------------------- top plate ---
+
+# Spine x range, right of the array over the shield ring.
+proc becktile::SpineX {frame} {
+    variable rule
+    lassign [dict get $rule spine] x1 x2
+    set x_end [dict get $frame x_end]
+    return [list [expr {$x_end + $x1}] [expr {$x_end + $x2}]]
+}
+
+# Gap between a row's top edge and the trunk in the channel above it.
+proc becktile::TrunkGap {} {
+    variable rule
+    return [expr {([dict get $rule channel] - [dict get $rule trunk]) / 2.0}]
+}
+
+# Metal4 trunk in the middle of each channel, and the spine joining them.
+proc becktile::PaintTrunks {frame} {
+    variable leaf
+    variable rule
+    dict with frame {}
+    set size  [dict get $leaf size]
+    set stub  [dict get $leaf stub]
+    set trunk [dict get $rule trunk]
+    set half  [TrunkGap]
+    lassign [SpineX $frame] spine_x1 spine_x2
+
     for {set j 0} {$j < $last_row} {incr j} {
         set y1 [expr {$j * $pitch + $size + $half}]
         rect m4 [expr {$pitch + $size / 2.0 - $stub / 2.0}] $y1 $spine_x2 [expr {$y1 + $trunk}]
     }
+    set spine_y1 [expr {$size + $half}]
+    set spine_y2 [expr {$y_top + [dict get $rule ring]}]
+    rect m4 $spine_x1 $spine_y1 $spine_x2 $spine_y2
+}
+
+# Each unit's upper and lower stub continued to the trunk beside it.
+proc becktile::PaintStubs {frame} {
+    variable leaf
+    variable rule
+    dict with frame {}
+    set size  [dict get $leaf size]
+    set stub  [dict get $leaf stub]
+    set trunk [dict get $rule trunk]
+    set half  [TrunkGap]
+
     dict for {key bit} $site {
         lassign [split $key ,] j i
         set x1 [expr {$i * $pitch + ($size - $stub) / 2.0}]
@@ -131,11 +212,16 @@ proc becktile::cc_array {name weights args} {
         rect m4 $x1 [expr {$y + $size}] $x2 [expr {$y + $size + $half + $trunk / 2.0}]
         rect m4 $x1 [expr {$y - $half - $trunk / 2.0}] $x2 $y
     }
-    set spine_y1 [expr {$size + $half}]
-    set spine_y2 [expr {$y_top + $ring}]
-    rect m4 $spine_x1 $spine_y1 $spine_x2 $spine_y2
+}
 
-    # exit of the top net
+# Exit cell above the spine and its metal3 landing, where the top net
+# leaves the array. Returns the landing's {y1 y2}.
+proc becktile::PaintExit {frame name} {
+    variable rule
+    set gap [dict get $rule gap]
+    lassign [SpineX $frame] spine_x1 spine_x2
+    set spine_y2 [expr {[dict get $frame y_top] + [dict get $rule ring]}]
+
     exit_cell ${name}_exit [expr {$spine_x2 - $spine_x1}] $gap
     load $name
     place_cell ${name}_exit exit $spine_x1 $spine_y2
@@ -143,9 +229,16 @@ proc becktile::cc_array {name weights args} {
     set land_y2 [expr {$spine_y2 + $gap + 0.9}]
     rect m3 $spine_x1 $land_y1 $spine_x2 $land_y2
     rect m4 $spine_x1 $spine_y2 $spine_x2 $land_y2
+    return [list $land_y1 $land_y2]
+}
 
-    # ring dummies to VSS through their outer stubs
-    set lip [expr {$stub / 2.0}]
+# Ring dummies to VSS through their outer stubs.
+proc becktile::TieDummies {frame} {
+    variable leaf
+    dict with frame {}
+    set size [dict get $leaf size]
+    set lip  [expr {[dict get $leaf stub] / 2.0}]
+
     for {set i 0} {$i <= $last_col} {incr i} {
         set cx [expr {$i * $pitch + $size / 2.0}]
         ring_via [expr {$cx - $lip}] -0.5 [expr {$cx + $lip}] 0
@@ -156,12 +249,22 @@ proc becktile::cc_array {name weights args} {
         ring_via -0.5 [expr {$cy - $lip}] 0 [expr {$cy + $lip}]
         ring_via $x_end [expr {$cy - $lip}] [expr {$x_end + 0.5}] [expr {$cy + $lip}]
     }
+}
 
-    # bottom-plate tracks, one per net and side in each row
+# ----------------------------------------------------------- bottom plate ---
+
+# One metal2 track per net and side in each row: the left side holds the
+# columns up to the middle. Returns a dict with "count" (the most tracks on
+# one side of a row), "J,SIDE,order" (the nets in track order) and
+# "J,SIDE,NET" (the columns of NET).
+proc becktile::AssignTracks {frame} {
+    variable leaf
+    variable rule
+    dict with frame {}
     set groups [concat $nets VSS]
-    set track_count 0
-    set tracks [dict create]
     set middle [expr {($cols + 1) / 2}]
+    set tracks [dict create count 0]
+
     for {set j 1} {$j < $last_row} {incr j} {
         foreach side {left right} {
             set present {}
@@ -180,28 +283,37 @@ proc becktile::cc_array {name weights args} {
             foreach group $groups {
                 if {[dict exists $present $group]} {
                     lappend order $group
+                    dict set tracks $j,$side,$group [dict get $present $group]
                 }
             }
-            if {[llength $order] > $track_count} {
-                set track_count [llength $order]
-            }
-            foreach group $order {
-                dict set tracks $j,$side,$group [dict get $present $group]
+            if {[llength $order] > [dict get $tracks count]} {
+                dict set tracks count [llength $order]
             }
             dict set tracks $j,$side,order $order
         }
     }
-    set track_room [expr {int(floor(($size - 0.14 - [track_y 0]) / [dict get $rule track_pitch])) + 1}]
-    if {$track_count > $track_room} {
-        error "becktile::cc_array: $track_count bottom-plate tracks on one side of a row, room for $track_room"
-    }
 
-    # buses and joins
+    set room [expr {int(floor(([dict get $leaf size] - 0.14 - [track_y 0])
+        / [dict get $rule track_pitch])) + 1}]
+    if {[dict get $tracks count] > $room} {
+        error "becktile::cc_array: [dict get $tracks count] bottom-plate tracks on one side of a row, room for $room"
+    }
+    return $tracks
+}
+
+# Metal3 bus columns outside the shield ring, one per net and side that has
+# tracks. Returns a dict "NET,SIDE" -> {x1 x2}.
+proc becktile::BusColumns {frame tracks} {
+    variable rule
+    dict with frame {}
     set bus       [dict get $rule bus]
     set bus_pitch [dict get $rule bus_pitch]
-    set join_pitch [dict get $rule join_pitch]
-    set bus_index [dict create left 0 right 0]
-    set bus_x [dict create]
+    set ring      [dict get $rule ring]
+    set gap       [dict get $rule gap]
+    set outer     [expr {$x_end + [dict get $rule ring_right]}]
+    set count     [dict create left 0 right 0]
+    set columns   [dict create]
+
     foreach group $nets {
         foreach side {left right} {
             set used 0
@@ -213,17 +325,29 @@ proc becktile::cc_array {name weights args} {
             if {!$used} {
                 continue
             }
-            set k [dict get $bus_index $side]
-            dict incr bus_index $side
+            set k [dict get $count $side]
+            dict incr count $side
             if {$side eq "left"} {
                 set x2 [expr {-$ring - $gap - $k * $bus_pitch}]
-                dict set bus_x $group,left [list [expr {$x2 - $bus}] $x2]
+                dict set columns $group,left [list [expr {$x2 - $bus}] $x2]
             } else {
-                set x1 [expr {$x_end + $ringr + $gap + $k * $bus_pitch}]
-                dict set bus_x $group,right [list $x1 [expr {$x1 + $bus}]]
+                set x1 [expr {$outer + $gap + $k * $bus_pitch}]
+                dict set columns $group,right [list $x1 [expr {$x1 + $bus}]]
             }
         }
     }
+    return $columns
+}
+
+# Buses, the metal2 join under the array between a net's two buses, and
+# the net's pin. Returns the next free port index.
+proc becktile::PaintBuses {frame tracks buses} {
+    variable rule
+    dict with frame {}
+    set bus        [dict get $rule bus]
+    set ring       [dict get $rule ring]
+    set gap        [dict get $rule gap]
+    set join_pitch [dict get $rule join_pitch]
 
     set index 1
     set bit 0
@@ -231,13 +355,14 @@ proc becktile::cc_array {name weights args} {
         set join_y [expr {-$ring - $gap - 0.14 - $bit * $join_pitch}]
         set top_y $join_y
         foreach side {left right} {
-            if {![dict exists $bus_x $group,$side]} {
+            if {![dict exists $buses $group,$side]} {
                 continue
             }
-            lassign [dict get $bus_x $group,$side] bx1 bx2
+            lassign [dict get $buses $group,$side] bx1 bx2
             for {set j 1} {$j < $last_row} {incr j} {
                 if {[dict exists $tracks $j,$side,$group]} {
-                    set ty [expr {$j * $pitch + [track_y [lsearch [dict get $tracks $j,$side,order] $group]]}]
+                    set k [lsearch [dict get $tracks $j,$side,order] $group]
+                    set ty [expr {$j * $pitch + [track_y $k]}]
                     if {$ty > $top_y} {
                         set top_y $ty
                     }
@@ -245,51 +370,62 @@ proc becktile::cc_array {name weights args} {
             }
             rect m3 $bx1 [expr {$join_y - 0.6}] $bx2 [expr {$top_y + 0.2}]
         }
-        if {[dict exists $bus_x $group,left] && [dict exists $bus_x $group,right]} {
-            set jx1 [lindex [dict get $bus_x $group,left] 0]
-            set jx2 [lindex [dict get $bus_x $group,right] 1]
+        if {[dict exists $buses $group,left] && [dict exists $buses $group,right]} {
+            set jx1 [lindex [dict get $buses $group,left] 0]
+            set jx2 [lindex [dict get $buses $group,right] 1]
             rect m2 $jx1 [expr {$join_y - 0.14}] $jx2 [expr {$join_y + 0.14}]
             bus_via $jx1 $join_y
             bus_via [expr {$jx2 - $bus}] $join_y
         }
-        if {[dict exists $bus_x $group,left]} {
-            set pin_x [expr {[lindex [dict get $bus_x $group,left] 0] + $bus / 2.0}]
+        if {[dict exists $buses $group,left]} {
+            set pin_x [expr {[lindex [dict get $buses $group,left] 0] + $bus / 2.0}]
         } else {
-            set pin_x [expr {[lindex [dict get $bus_x $group,right] 0] + $bus / 2.0}]
+            set pin_x [expr {[lindex [dict get $buses $group,right] 0] + $bus / 2.0}]
         }
         pin $group m3 $pin_x [expr {$join_y - 0.4}] $index
         incr index
         incr bit
     }
+    return $index
+}
 
-    # tracks and jogs
+# Track ends: a bit net's track stops on its bus, a VSS track on the
+# shield ring.
+proc becktile::TrackEnd {frame buses group side y} {
+    variable rule
+    set ring  [dict get $rule ring]
+    set x_end [dict get $frame x_end]
+    if {$group eq "VSS"} {
+        if {$side eq "left"} {
+            set end_x [expr {-$ring + 0.3}]
+            bus_via $end_x $y
+        } else {
+            set end_x [expr {$x_end + [dict get $rule ring_right] - 0.7}]
+            bus_via $end_x $y
+            set end_x [expr {$end_x + [dict get $rule bus]}]
+        }
+    } else {
+        lassign [dict get $buses $group,$side] bx1 bx2
+        bus_via $bx1 $y
+        set end_x [expr {$side eq "left" ? $bx1 : $bx2}]
+    }
+    return $end_x
+}
+
+# Metal2 tracks from the bus to the farthest unit, with a metal1 jog from
+# each unit's tab up to its track.
+proc becktile::PaintTracks {frame tracks buses} {
+    variable leaf
+    dict with frame {}
     lassign [dict get $leaf jog] jog_x1 jog_x2
-    lassign [dict get $leaf tab_via] tab_y1 tab_y2
+
     for {set j 1} {$j < $last_row} {incr j} {
         foreach side {left right} {
             set k 0
             foreach group [dict get $tracks $j,$side,order] {
                 set ty [expr {$j * $pitch + [track_y $k]}]
                 set columns [dict get $tracks $j,$side,$group]
-                if {$group eq "VSS"} {
-                    if {$side eq "left"} {
-                        set end_x [expr {-$ring + 0.3}]
-                        bus_via $end_x $ty
-                    } else {
-                        set end_x [expr {$x_end + $ringr - 0.7}]
-                        bus_via $end_x $ty
-                        set end_x [expr {$end_x + $bus}]
-                    }
-                } else {
-                    lassign [dict get $bus_x $group,$side] bx1 bx2
-                    if {$side eq "left"} {
-                        set end_x $bx1
-                        bus_via $bx1 $ty
-                    } else {
-                        set end_x $bx2
-                        bus_via $bx1 $ty
-                    }
-                }
+                set end_x [TrackEnd $frame $buses $group $side $ty]
                 if {$side eq "left"} {
                     set far [expr {[tcl::mathfunc::max {*}$columns] * $pitch + $jog_x2 + 0.07}]
                     rect m2 $end_x [expr {$ty - 0.14}] $far [expr {$ty + 0.14}]
@@ -298,25 +434,36 @@ proc becktile::cc_array {name weights args} {
                     rect m2 $far [expr {$ty - 0.14}] $end_x [expr {$ty + 0.14}]
                 }
                 foreach i $columns {
-                    set x [expr {$i * $pitch}]
-                    set y [expr {$j * $pitch}]
-                    rect via1 [expr {$x + $jog_x1}] [expr {$y + $tab_y1}] [expr {$x + $jog_x2}] [expr {$y + $tab_y2}]
-                    rect m1 [expr {$x + $jog_x1}] [expr {$y + $tab_y1 - 0.03}] [expr {$x + $jog_x2}] [expr {$ty + 0.16}]
-                    rect via1 [expr {$x + $jog_x1}] [expr {$ty - 0.13}] [expr {$x + $jog_x2}] [expr {$ty + 0.13}]
+                    PaintJog [expr {$i * $pitch}] [expr {$j * $pitch}] $ty
                 }
                 incr k
             }
         }
     }
-
-    # ports
-    pin top m3 [expr {($spine_x1 + $spine_x2) / 2.0}] [expr {($land_y1 + $land_y2) / 2.0}] $index
-    incr index
-    pin VSS m3 [expr {-$ring / 2.0}] [expr {-$ring / 2.0}] $index
-
-    return [dict create rows $rows cols $cols pitch $pitch placement $placement \
-        tracks $track_count]
 }
+
+# Jog of the unit whose lower-left corner is X Y to the track centred at TY.
+proc becktile::PaintJog {x y ty} {
+    variable leaf
+    lassign [dict get $leaf jog] jog_x1 jog_x2
+    lassign [dict get $leaf tab_via] tab_y1 tab_y2
+    rect via1 [expr {$x + $jog_x1}] [expr {$y + $tab_y1}] [expr {$x + $jog_x2}] [expr {$y + $tab_y2}]
+    rect m1 [expr {$x + $jog_x1}] [expr {$y + $tab_y1 - 0.03}] [expr {$x + $jog_x2}] [expr {$ty + 0.16}]
+    rect via1 [expr {$x + $jog_x1}] [expr {$ty - 0.13}] [expr {$x + $jog_x2}] [expr {$ty + 0.13}]
+}
+
+# ------------------------------------------------------------------ ports ---
+
+proc becktile::PaintPorts {frame land index} {
+    variable rule
+    lassign [SpineX $frame] spine_x1 spine_x2
+    lassign $land land_y1 land_y2
+    set ring [dict get $rule ring]
+    pin top m3 [expr {($spine_x1 + $spine_x2) / 2.0}] [expr {($land_y1 + $land_y2) / 2.0}] $index
+    pin VSS m3 [expr {-$ring / 2.0}] [expr {-$ring / 2.0}] [expr {$index + 1}]
+}
+
+# ---------------------------------------------------------------- helpers ---
 
 # Centre of track k above a row's lower edge.
 proc becktile::track_y {k} {
