@@ -4,6 +4,9 @@
 
 namespace eval becktile {
     namespace export grid place centroids check_centroids
+
+    # largest grid side that becktile::grid tries, in sites
+    variable grid_limit 64
 }
 
 # ---------------------------------------------------------------------------
@@ -116,8 +119,13 @@ proc becktile::Fits {weights rows cols} {
 # Public procedures
 # ---------------------------------------------------------------------------
 
-proc becktile::grid {weights} {
+# Smallest grid, grown a column or a row at a time, whose placement keeps
+# every bit's centroid within LIMIT pitches of the array centre. Spare
+# sites become dummies.
+proc becktile::grid {weights {limit 1.0}} {
+    variable grid_limit
     set weights [CheckWeights becktile::grid $weights]
+    set limit [CheckLimit becktile::grid $limit]
     set sum [tcl::mathop::+ {*}$weights]
 
     set cols [expr {isqrt($sum)}]
@@ -126,12 +134,33 @@ proc becktile::grid {weights} {
     }
     set rows [expr {($sum + $cols - 1) / $cols}]
 
+    set best {}
     set grow cols
-    while {![Fits $weights $rows $cols]} {
+    while {$rows <= $grid_limit && $cols <= $grid_limit} {
+        if {[Fits $weights $rows $cols]} {
+            set placement [place $weights $rows $cols]
+            lassign [FarthestBit [centroids $placement $rows $cols]] bit distance
+            if {$distance <= $limit} {
+                return [list $rows $cols]
+            }
+            if {$best eq "" || $distance < [lindex $best 3]} {
+                set best [list $rows $cols $bit $distance]
+            }
+        }
         incr $grow
         set grow [expr {$grow eq "cols" ? "rows" : "cols"}]
     }
-    return [list $rows $cols]
+
+    set message "becktile::grid: no grid up to ${grid_limit}x$grid_limit places\
+        weights {$weights} within $limit pitch"
+    if {$best eq ""} {
+        append message " (sum $sum does not fit)"
+    } else {
+        lassign $best rows cols bit distance
+        append message [format "; best ${rows}x$cols leaves bit %d at %.4f pitch" \
+            $bit $distance]
+    }
+    error $message
 }
 
 proc becktile::place {weights rows cols} {
@@ -242,21 +271,32 @@ proc becktile::centroids {placement rows cols} {
     return $result
 }
 
-proc becktile::check_centroids {placement rows cols {limit 1.0}} {
-    if {![string is double -strict $limit] || $limit < 0} {
-        error "becktile::check_centroids: limit \"$limit\" is not a\
-            non-negative number"
-    }
-    ReadPlacement becktile::check_centroids $placement $rows $cols
+# Bit whose centroid lies farthest from the centre, as {bit distance}.
+# Ties go to the lower bit.
+proc becktile::FarthestBit {centroids} {
     set worst {}
     set worstDistance -1.0
-    dict for {bit centroid} [centroids $placement $rows $cols] {
+    dict for {bit centroid} $centroids {
         set distance [lindex $centroid 2]
         if {$distance > $worstDistance} {
             set worst $bit
             set worstDistance $distance
         }
     }
+    return [list $worst $worstDistance]
+}
+
+proc becktile::CheckLimit {caller limit} {
+    if {![string is double -strict $limit] || $limit < 0} {
+        error "$caller: limit \"$limit\" is not a non-negative number"
+    }
+    return $limit
+}
+
+proc becktile::check_centroids {placement rows cols {limit 1.0}} {
+    set limit [CheckLimit becktile::check_centroids $limit]
+    ReadPlacement becktile::check_centroids $placement $rows $cols
+    lassign [FarthestBit [centroids $placement $rows $cols]] worst worstDistance
     if {$worstDistance > $limit} {
         error [format "becktile::check_centroids: bit %d centroid is %.4f\
             pitch from the centre, limit %s" $worst $worstDistance $limit]

@@ -107,6 +107,74 @@ test place-1.9 {split rows hold at most 16 bits} -body {
 } -result 1
 
 # ---------------------------------------------------------------------------
+# Grid shapes that keep the centroid limit
+# ---------------------------------------------------------------------------
+
+set half_split {32 16 8 4 2 1 1 32 16 8 4 2 1 1}
+
+# The 11x12 grid holds the 128 units, but bit 12 lands 1.118 pitch from
+# the centre there, so grid must grow past it.
+test place-5.1 {grid refuses the shape that only holds the units} -body {
+    becktile::check_centroids [becktile::place $half_split 11 12] 11 12
+} -returnCodes error -match glob \
+    -result {becktile::check_centroids: bit 12 *1.1180 pitch*}
+
+test place-5.2 {grid grows until the centroids meet the limit} -body {
+    lassign [becktile::grid $half_split] rows cols
+    list $rows $cols [place_audit $half_split]
+} -result {11 13 ok}
+
+# Unequal vectors, each in both orders: odd entries, sums that fill no
+# square and split arrays of other sizes.
+set vectors {
+    {5 3 9 1}
+    {7 7 2 13 1}
+    {3 3 3 3 3 3 3}
+    {1 2 4 8 16 32 64 100}
+    {11 1 1 6 2}
+    {16 8 4 2 1 1 16 8 4 2 1 1}
+    {128 64 32 16 8 4 2 1 1 128 64 32 16 8 4 2 1 1}
+}
+set case 0
+foreach vector $vectors {
+    incr case
+    test place-5.3.$case "vector {$vector} in both orders" -body {
+        list [place_audit $vector] [place_audit [lreverse $vector]]
+    } -result {ok ok}
+}
+
+test place-5.4 {the chosen shape is the first that meets the limit} -body {
+    set shapes {}
+    foreach vector {{1 1 1 1 1} {5 3 9 1}} {
+        lappend shapes [becktile::grid $vector]
+    }
+    set shapes
+} -result {{3 5} {4 5}}
+
+test place-5.5 {a vector past the size limit fails} -body {
+    becktile::grid {4096 1}
+} -returnCodes error \
+    -result {becktile::grid: no grid up to 64x64 places weights {4096 1} within 1.0 pitch (sum 4097 does not fit)}
+
+# Six single units: the nearest six sites of any grid include one at
+# least 1.118 pitch out, so no shape meets the limit.
+test place-5.6 {a vector no grid can place names the bit and its distance} -body {
+    becktile::grid {1 1 1 1 1 1}
+} -returnCodes error -match glob \
+    -result {becktile::grid: no grid up to 64x64 *; best 2x3 leaves bit 2 at 1.1180 pitch}
+
+# Five singles on 2x3 leave one 1.118 pitch out: refused at 1.0, taken
+# at 1.2.
+test place-5.7 {the limit decides the shape} -body {
+    list [becktile::grid {1 1 1 1 1}] [becktile::grid {1 1 1 1 1} 1.2]
+} -result {{3 5} {2 3}}
+
+test place-5.8 {bad limit} -body {
+    list [catch {becktile::grid {1 2} -1} negative] $negative \
+        [catch {becktile::grid {1 2} x} text] $text
+} -match glob -result {1 {becktile::grid: limit*} 1 {becktile::grid: limit*}}
+
+# ---------------------------------------------------------------------------
 # Hand calculation
 # ---------------------------------------------------------------------------
 
