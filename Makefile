@@ -23,7 +23,7 @@ netlist/cdac.spice: netlist/cdac_netlist.tcl design/weights.tcl cells/cap_unit.s
 
 layout: build/mag/cdac.mag build/mag/comparator.mag
 
-build/mag/cdac.mag: layout/cdac.tcl design/weights.tcl $(TILER) $(LEAVES)
+build/mag/cdac.mag build/gds/cdac.gds: layout/cdac.tcl design/weights.tcl $(TILER) $(LEAVES)
 	$(MAGIC) layout/cdac.tcl </dev/null
 
 build/mag/comparator.mag build/gds/comparator.gds: layout/comparator.tcl $(TILER) $(LEAVES)
@@ -31,8 +31,9 @@ build/mag/comparator.mag build/gds/comparator.gds: layout/comparator.tcl $(TILER
 
 # ----------------------------------------------------------- layout check ---
 
-check-layout: build/gds/comparator.gds
+check-layout: build/gds/comparator.gds build/gds/cdac.gds
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/comparator.gds comparator
+	$(PYTHON_EXE) checks/shield.py build/gds/cdac.gds cdac
 
 # ------------------------------------------------------------------- test ---
 

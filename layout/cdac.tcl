@@ -8,7 +8,7 @@ package require becktile
 
 source [file join $root design weights.tcl]
 set build [file join $root build mag]
-file mkdir $build
+file mkdir $build [file join $root build gds]
 foreach old [glob -nocomplain [file join $build cdac.mag] [file join $build cdac_exit.mag]] {
     file delete $old
 }
@@ -29,6 +29,8 @@ puts "cdac: [dict get $result rows] x [dict get $result cols] units, pitch [dict
 save cdac
 load cdac_exit
 save cdac_exit
+load cdac
+gds write [file join $root build gds cdac.gds]
 if {$errors > 0} {
     puts [drc listall why]
     exit 1

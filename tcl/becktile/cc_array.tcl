@@ -5,8 +5,12 @@
 namespace eval becktile {
 
     # leaf geometry of cap_unit and cap_dummy (um)
+    # Each side carries one stub, centred, whose first "neck" um from the
+    # MiM plate lie where capm.11 keeps every unrelated metal3 away, so no
+    # shield reaches under them. The plate is "size" less two necks.
     variable leaf [dict create \
         size        6.68 \
+        neck        1.34 \
         stub        0.40 \
         jog         {0.52 0.78} \
         tab_via     {0.97 1.23} \
@@ -258,8 +262,6 @@ proc becktile::TieDummies {frame} {
 # one side of a row), "J,SIDE,order" (the nets in track order) and
 # "J,SIDE,NET" (the columns of NET).
 proc becktile::AssignTracks {frame} {
-    variable leaf
-    variable rule
     dict with frame {}
     set groups [concat $nets VSS]
     set middle [expr {($cols + 1) / 2}]
@@ -293,8 +295,7 @@ proc becktile::AssignTracks {frame} {
         }
     }
 
-    set room [expr {int(floor(([dict get $leaf size] - 0.14 - [track_y 0])
-        / [dict get $rule track_pitch])) + 1}]
+    set room [llength [TrackSlots]]
     if {[dict get $tracks count] > $room} {
         error "becktile::cc_array: [dict get $tracks count] bottom-plate tracks on one side of a row, room for $room"
     }
@@ -415,10 +416,7 @@ proc becktile::TrackEnd {frame buses group side y} {
 # Metal2 tracks from the bus to the farthest unit, with a metal1 jog from
 # each unit's tab up to its track.
 proc becktile::PaintTracks {frame tracks buses} {
-    variable leaf
     dict with frame {}
-    lassign [dict get $leaf jog] jog_x1 jog_x2
-
     for {set j 1} {$j < $last_row} {incr j} {
         foreach side {left right} {
             set k 0
@@ -426,6 +424,7 @@ proc becktile::PaintTracks {frame tracks buses} {
                 set ty [expr {$j * $pitch + [track_y $k]}]
                 set columns [dict get $tracks $j,$side,$group]
                 set end_x [TrackEnd $frame $buses $group $side $ty]
+                lassign [JogColumn [track_y $k]] jog_x1 jog_x2
                 if {$side eq "left"} {
                     set far [expr {[tcl::mathfunc::max {*}$columns] * $pitch + $jog_x2 + 0.07}]
                     rect m2 $end_x [expr {$ty - 0.14}] $far [expr {$ty + 0.14}]
@@ -442,12 +441,34 @@ proc becktile::PaintTracks {frame tracks buses} {
     }
 }
 
+# Metal1 column {x1 x2} of the jog up to a track centred TRACK above the
+# row's lower edge. The column beside the tab lies under the left stub's
+# neck, so a jog that would cross the neck runs up the middle of the
+# column gap instead.
+proc becktile::JogColumn {track} {
+    variable leaf
+    variable rule
+    lassign [dict get $leaf jog] x1 x2
+    lassign [dict get $leaf tab_via] tab_y1
+    if {![Overlaps [expr {$tab_y1 - 0.03}] [expr {$track + 0.16}] {*}[SideNeckY]]} {
+        return [list $x1 $x2]
+    }
+    set middle [expr {-[dict get $rule channel] / 2.0}]
+    set half [expr {($x2 - $x1) / 2.0}]
+    return [list [expr {$middle - $half}] [expr {$middle + $half}]]
+}
+
 # Jog of the unit whose lower-left corner is X Y to the track centred at TY.
 proc becktile::PaintJog {x y ty} {
     variable leaf
-    lassign [dict get $leaf jog] jog_x1 jog_x2
+    lassign [dict get $leaf jog] tab_x1 tab_x2
     lassign [dict get $leaf tab_via] tab_y1 tab_y2
-    rect via1 [expr {$x + $jog_x1}] [expr {$y + $tab_y1}] [expr {$x + $jog_x2}] [expr {$y + $tab_y2}]
+    lassign [JogColumn [expr {$ty - $y}]] jog_x1 jog_x2
+    rect via1 [expr {$x + $tab_x1}] [expr {$y + $tab_y1}] [expr {$x + $tab_x2}] [expr {$y + $tab_y2}]
+    if {$jog_x1 != $tab_x1} {
+        rect m1 [expr {$x + $jog_x1}] [expr {$y + $tab_y1 - 0.03}] [expr {$x + $tab_x2}] \
+            [expr {$y + $tab_y2 + 0.03}]
+    }
     rect m1 [expr {$x + $jog_x1}] [expr {$y + $tab_y1 - 0.03}] [expr {$x + $jog_x2}] [expr {$ty + 0.16}]
     rect via1 [expr {$x + $jog_x1}] [expr {$ty - 0.13}] [expr {$x + $jog_x2}] [expr {$ty + 0.13}]
 }
@@ -465,12 +486,49 @@ proc becktile::PaintPorts {frame land index} {
 
 # ---------------------------------------------------------------- helpers ---
 
-# Centre of track k above a row's lower edge.
-proc becktile::track_y {k} {
+# Centres of the track slots above a row's lower edge that stay clear of
+# the stub necks: a track under a neck would couple its bit straight to
+# the top plate.
+proc becktile::TrackSlots {} {
     variable leaf
     variable rule
-    set base [expr {[dict get $leaf pad_top] + 0.14 + [dict get $rule track] / 2.0}]
-    return [expr {$base + $k * [dict get $rule track_pitch]}]
+    set size  [dict get $leaf size]
+    set neck  [dict get $leaf neck]
+    set half  [expr {[dict get $rule track] / 2.0}]
+    set slots {}
+    set y [expr {[dict get $leaf pad_top] + 0.14 + $half}]
+    while {$y + $half <= $size - 0.14} {
+        if {![Overlaps [expr {$y - $half}] [expr {$y + $half}] {*}[SideNeckY]]
+                && ![Overlaps [expr {$y - $half}] [expr {$y + $half}] 0 $neck]
+                && ![Overlaps [expr {$y - $half}] [expr {$y + $half}] \
+                    [expr {$size - $neck}] $size]} {
+            lappend slots $y
+        }
+        set y [expr {$y + [dict get $rule track_pitch]}]
+    }
+    return $slots
+}
+
+# Centre of track k above a row's lower edge.
+proc becktile::track_y {k} {
+    set slots [TrackSlots]
+    if {$k >= [llength $slots]} {
+        error "becktile::track_y: track $k, room for [llength $slots]"
+    }
+    return [lindex $slots $k]
+}
+
+# y range {y1 y2} of the left and right stubs' necks within a leaf.
+proc becktile::SideNeckY {} {
+    variable leaf
+    set middle [expr {[dict get $leaf size] / 2.0}]
+    set half [expr {[dict get $leaf stub] / 2.0}]
+    return [list [expr {$middle - $half}] [expr {$middle + $half}]]
+}
+
+# Whether the open ranges (a1, a2) and (b1, b2) share any length.
+proc becktile::Overlaps {a1 a2 b1 b2} {
+    expr {$a1 < $b2 - 1e-9 && $b1 < $a2 - 1e-9}
 }
 
 # via2 from a 0.28 um track onto a 0.40 um metal3 bus whose left edge is x
@@ -487,7 +545,9 @@ proc becktile::ring_via {x1 y1 x2 y2} {
 }
 
 # One via3 from the spine down to a metal3 landing, beyond the shield ring.
-# This is the only top-net metal4 with no shield under it.
+# Apart from the stub necks, this cell's metal4 is the only top-net metal4
+# with no shield under it, and the shield check exempts it by the cell's
+# name.
 proc becktile::exit_cell {name width gap} {
     load $name
     rect m4 0 0 $width [expr {$gap + 0.9}]
