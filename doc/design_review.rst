@@ -12,12 +12,13 @@ becktile design review
 
 The plan was reviewed before design work, and a second reading of the plan
 and the specification added the cases S1 to S3. C1 was found while the
-comparator was simulated. The table below gives each
+comparator was simulated, and T1 and T2 while the tiler was tested and the
+first array measured. The table below gives each
 finding with the case that fails, its severity, the fix taken and the test or
 run that covers it. A finding whose part is not built yet is marked open, with
 the part that will cover it and its key in ``signoff/pending``. Figures in
-the R and M rows are those of the plan's review. The S and C rows name the
-study that made each figure.
+the R and M rows are those of the plan's review. The S, C and T rows name the
+study or run that made each figure.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +118,7 @@ study that made each figure.
      - Unit pitch of 7.88 um: 4 um cap, 1.34 um of clearance on each side and
        a 1.20 um shield channel.
      - ``cdac`` passes signoff's drc (Magic's full rules and the kit's
-       KLayout deck), and the tiler tests build four arrays DRC-clean.
+       KLayout deck), and the tiler tests build five arrays DRC-clean.
    * - M2
      - Parasitics lower the split saving to about 37.0 %, at the stretch
        limit.
@@ -135,9 +136,10 @@ study that made each figure.
        metal3, so a plain shield rule fails a clean layout.
      - minor
      - One named exit cell, exempted and tested.
-     - Partly. The tiler draws the only exit of the top net as the cell
-       ``cdac_exit``. The shield part of the layout check is not written
-       (``becktile:check:layout``).
+     - The tiler draws the only exit of the top net as the cell
+       ``cdac_exit``, and ``checks/shield.py`` (in ``make check-layout``)
+       exempts that cell by name. ``tests/test_shield_check.py`` passes the
+       exit in its cell and fails the same via drawn flat or elsewhere.
    * - M5
      - Settling or comparator memory at the 127/128 transition is invisible
        to a loop that uses only weights.
@@ -197,3 +199,33 @@ study that made each figure.
        ``comparator_as_briefed.spice``, results in its ``results.txt``),
        without mismatch. The offset bench (``sar_core:spec:offset``) and
        ``carry`` will cover it over mismatch and at the 127/128 transition.
+   * - T1
+     - A grid that holds the units can still break the centroid limit. The
+       weights {32 16 8 4 2 1 1} twice were placed on the 11 x 12 grid that
+       ``grid`` chose, with bit 12 at 1.118 pitch from the centre, and
+       ``cc_array`` refused them.
+     - serious
+     - ``grid`` keeps only shapes whose placement meets the limit, growing
+       a column or a row at a time up to 64 x 64, and otherwise fails
+       naming the bit and its distance. That vector now gets 11 x 13.
+     - ``tests/tcl/place.test`` (place-5.1 to place-5.8: that vector,
+       seven unequal vectors in both orders, a vector past the size limit
+       and one no grid can place), and ``tests/test_cc_array.py``, which
+       builds that vector DRC-clean with every unit on its net.
+   * - T2
+     - Bottom-plate tracks ran under the unshielded stub necks. On ``cdac``
+       as built at commit 571ce45, ``checks/shield.py`` found 214 pieces of
+       metal2 (77.62 um2) and 32 of metal1 (3.07 um2) of other nets under
+       the necks.
+     - minor
+     - Tracks only in the slots that clear every neck, and jogs that would
+       cross the left neck run in the column gap. The shield check proves
+       that every top-net metal4 beyond the necks and the exit cell lies
+       over the VSS shield with 0.30 um of margin, that the necks are the
+       same on every unit and that nothing of another net lies under them.
+     - ``make check-layout`` on the built ``cdac`` (256 plates with
+       identical necks), ``tests/test_shield_check.py`` and the fault
+       ``shield_removed``. The per-unit capacitance to ``top`` spread
+       from -0.09 % to +0.63 % after the change against -0.07 % to
+       +0.61 % before, so the necks carried little of it
+       (``doc/cdac_study/results.md``).

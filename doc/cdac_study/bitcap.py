@@ -1,15 +1,8 @@
 # ---------------------------------------------------------------------------
 # bitcap.py    capacitance of each bit to the top plate
 # ---------------------------------------------------------------------------
-"""Reads an extracted cdac netlist and prints, for each bottom-plate net,
-its unit count, the wiring capacitance to `top` and the capacitance to
-`top` from an ngspice AC run (MiM units plus wiring), per bit and per unit.
-
-    python3 doc/cdac_study/bitcap.py NETLIST [--corner tt] [--no-sim]
-"""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -36,18 +29,19 @@ def value(text):
 
 
 def parse(path):
-    """Ports, MiM units per bottom-plate net and wiring capacitance to top."""
+    """Name and ports of the subcircuit with a port top, its MiM units per
+    bottom-plate net and its wiring capacitance to top."""
     path = Path(path)
     if not path.is_file():
         raise BadInput(f"no such netlist: {path}")
-    ports, units, wiring = None, {}, {}
+    name, ports, units, wiring = None, None, {}, {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
         head = fields[0].lower()
-        if head == ".subckt":
-            ports = fields[2:]
+        if head == ".subckt" and "top" in fields[2:]:
+            name, ports = fields[1], fields[2:]
         elif head.startswith("x") and MIM in fields:
             first, second = fields[1], fields[2]
             if first == "top" and second != "top":
@@ -59,25 +53,21 @@ def parse(path):
             except BadInput as error:
                 raise BadInput(f"{path}:{number}: {error}")
     if ports is None:
-        raise BadInput(f"{path}: no .subckt line")
-    if "top" not in ports:
-        raise BadInput(f"{path}: the subcircuit has no port top")
+        raise BadInput(f"{path}: no .subckt line with a port top")
     if not units:
         raise BadInput(f"{path}: no {MIM} on top")
-    return ports, units, wiring
+    return name, ports, units, wiring
 
 
 # -------------------------------------------------------------- simulation ---
 
-def deck(netlist, ports, library, corner):
+def deck(netlist, name, ports, library, corner):
     """AC deck that drives top with 1 V and holds every other port at 0 V;
     the current in each port's source is j w C of that port to top."""
     lines = [f"capacitance of each port to top, {Path(netlist).name}"]
     if library:
         lines.append(f".lib {library} {corner}")
     lines.append(f".include {Path(netlist).resolve()}")
-    name = next(line.split()[1] for line in Path(netlist).read_text().splitlines()
-                if line.lower().startswith(".subckt"))
     for port in ports:
         if port == "top":
             lines.append("Vtop top 0 dc 0 ac 1")
@@ -93,10 +83,10 @@ def deck(netlist, ports, library, corner):
     return "\n".join(lines)
 
 
-def simulate(netlist, ports, library, corner, timeout=600):
+def simulate(netlist, name, ports, library, corner, timeout=600):
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "bitcap.sp"
-        path.write_text(deck(netlist, ports, library, corner))
+        path.write_text(deck(netlist, name, ports, library, corner))
         Path(folder, ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
                                 capture_output=True, text=True, timeout=timeout)
@@ -125,9 +115,9 @@ def spread(per_unit):
 
 
 def report(netlist, library, corner, simulated=True):
-    ports, units, wiring = parse(netlist)
+    name, ports, units, wiring = parse(netlist)
     bits = [port for port in ports if port in units]
-    total = simulate(netlist, ports, library, corner) if simulated else {}
+    total = simulate(netlist, name, ports, library, corner) if simulated else {}
     rows = ["| net | units | wiring to top (fF) | wiring per unit (fF) |"
             + (" to top, simulated (fF) | per unit (fF) | against the mean per unit |"
                if simulated else ""),

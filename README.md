@@ -17,13 +17,67 @@ Two commands build and check the project from a clean clone.
 | `make` | builds every layout and netlist from source into `build/` |
 | `make test` | runs the own tests and layout checks, then `signoff run signoff/sar_core.toml`, then prints `signoff/pending` |
 
-`make check-layout` runs the own layout check alone (every MOS gate inside a
-closed guard ring of its kind). The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, xschem, Tcl 8.6,
+`make check-layout` runs the own layout checks alone: every MOS gate of the
+comparator inside a closed guard ring of its kind, and every metal4 shape of
+the array's top plate over the grounded metal3 shield, apart from the stub
+necks and the exit cell. The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, xschem, Tcl 8.6,
 Python 3 with the packages in `requirements.txt`, the sky130A PDK under
 `PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the packages
 and checks that the tools are present.
 
-## 2 Sign-off
+## 2 Using the tiler
+
+The tiler is the Tcl package `becktile`, loaded into Magic with the sky130A
+technology. The script below builds a common-centroid array of four bits and
+a p-tap guard ring around a box, and shows one error. Set `BECKTILE` to the
+folder of this clone and run it with
+`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc example.tcl`.
+The cells are written to the current folder.
+
+```tcl
+lappend auto_path [file join $env(BECKTILE) tcl]
+package require becktile
+addpath [file join $env(BECKTILE) cells]
+
+# common-centroid array of four bits, 8 4 2 1 units
+set array [becktile::cc_array my_dac {8 4 2 1} -nets {d3 d2 d1 d0}]
+puts "my_dac: [dict get $array rows] x [dict get $array cols] units,\
+    pitch [dict get $array pitch] um, [dict get $array tracks] tracks"
+save my_dac
+load my_dac_exit
+save my_dac_exit
+
+# p-tap guard ring around a 10 um x 6 um box
+set outer [becktile::guard_ring my_ring {0 0 10 6} ptap]
+puts "my_ring: outer box $outer um"
+save my_ring
+
+# net names that do not match the weights
+if {[catch {becktile::cc_array bad_dac {8 4 2 1} -nets {d3 d2}} message]} {
+    puts "error: $message"
+}
+quit -noprompt
+```
+
+It prints the lines below.
+
+```text
+my_dac: 4 x 4 units, pitch 7.88 um, 2 tracks
+my_ring: outer box -0.6 -0.6 10.6 6.6 um
+error: becktile::cc_array: 2 net names for 4 weights
+```
+
+Each call returns a value and raises a Tcl error, naming the procedure, when
+its input is wrong. The calls are listed below.
+
+| call | returns | errors |
+|---|---|---|
+| `becktile::cc_array NAME WEIGHTS ?-nets NETS? ?-unit CELL? ?-dummy CELL?` | a dict of `rows`, `cols` (units, without the dummy ring), `pitch` (um), `placement` ({row col bit} per unit) and `tracks` (most bottom-plate tracks on one side of a row). Cell NAME holds the array, with pins for each net of NETS (b0, b1 ... by default), `top` and `VSS`, and cell NAME_exit holds the exit of the top net | a weight that is not a positive integer, an unknown option, a net count other than the weight count, a repeated net name, `top` or `VSS` as a net name, a cell NAME that already holds instances, no grid up to 64 x 64 that keeps every bit's centroid within one pitch of the centre (naming the bit and its distance), more tracks in a row than clear the stub necks |
+| `becktile::guard_ring NAME BOX TYPE` | the outer box {x1 y1 x2 y2} in um of the closed ring drawn in cell NAME around BOX {x1 y1 x2 y2}; an n-tap ring also gets n-well over that box | TYPE other than `ptap` or `ntap`, a box that is not four numbers or is empty, a cell NAME that already holds instances |
+| `becktile::grid WEIGHTS ?LIMIT?` | {rows cols}, the first shape that keeps every centroid within LIMIT pitches (1.0 by default) | as for cc_array's weights and grid |
+| `becktile::place WEIGHTS ROWS COLS` | the placement alone, {row col bit} per unit | bad weights or sizes, a grid too small |
+
+## 3 Sign-off
 
 `signoff run signoff/sar_core.toml` judges the design against the locked
 specification `signoff/sar_core.limits.toml`. Its last line decides, and only
