@@ -14,14 +14,17 @@ all: netlist layout
 
 # ---------------------------------------------------------------- netlist ---
 
-netlist: netlist/cdac.spice
+netlist: netlist/cdac.spice netlist/bp_row.spice
 
 netlist/cdac.spice: netlist/cdac_netlist.tcl design/weights.tcl cells/cap_unit.spice $(TILER)
 	tclsh netlist/cdac_netlist.tcl
 
+netlist/bp_row.spice: netlist/bp_row_netlist.tcl design/weights.tcl
+	tclsh netlist/bp_row_netlist.tcl
+
 # ----------------------------------------------------------------- layout ---
 
-layout: build/mag/cdac.mag build/mag/comparator.mag
+layout: build/mag/cdac.mag build/mag/comparator.mag build/mag/bp_row.mag build/gds/top_reset.gds
 
 build/mag/cdac.mag build/gds/cdac.gds: layout/cdac.tcl design/weights.tcl $(TILER) $(LEAVES)
 	$(MAGIC) layout/cdac.tcl </dev/null
@@ -29,10 +32,18 @@ build/mag/cdac.mag build/gds/cdac.gds: layout/cdac.tcl design/weights.tcl $(TILE
 build/mag/comparator.mag build/gds/comparator.gds: layout/comparator.tcl $(TILER) $(LEAVES)
 	$(MAGIC) layout/comparator.tcl </dev/null
 
+build/mag/bp_row.mag build/gds/bp_row.gds: layout/bp_row.tcl design/weights.tcl $(TILER) $(LEAVES)
+	$(MAGIC) layout/bp_row.tcl </dev/null
+
+build/gds/top_reset.gds: layout/top_reset.tcl cells/top_reset.mag
+	$(MAGIC) layout/top_reset.tcl </dev/null
+
 # ----------------------------------------------------------- layout check ---
 
-check-layout: build/gds/comparator.gds build/gds/cdac.gds
+check-layout: build/gds/comparator.gds build/gds/cdac.gds build/gds/bp_row.gds build/gds/top_reset.gds
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/comparator.gds comparator
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/bp_row.gds bp_row
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/top_reset.gds top_reset
 	$(PYTHON_EXE) checks/shield.py build/gds/cdac.gds cdac
 
 # ------------------------------------------------------------------- test ---

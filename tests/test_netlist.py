@@ -81,3 +81,60 @@ def test_missing_weights_file_fails(tmp_path):
     result, output = generate(tmp_path, tmp_path / "absent.tcl")
     assert result.returncode != 0
     assert not output.exists()
+
+
+# ------------------------------------------------------------------ bp_row ---
+
+ROW_SCRIPT = ROOT / "netlist" / "bp_row_netlist.tcl"
+
+
+def generate_row(tmp_path, weights=None):
+    output = tmp_path / "bp_row.spice"
+    command = ["tclsh", str(ROW_SCRIPT), str(output)]
+    if weights is not None:
+        command.append(str(weights))
+    result = subprocess.run(command, capture_output=True, text=True)
+    return result, output
+
+
+def switches(text):
+    return [line.split()[1:-1] for line in text.splitlines()
+            if line.startswith("X") and line.split()[-1] == "bp_switch"]
+
+
+def test_committed_row_netlist_is_current(tmp_path):
+    result, output = generate_row(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == (ROOT / "netlist" / "bp_row.spice").read_text()
+
+
+def test_one_switch_per_net_with_the_main_dummy_tied_low(tmp_path):
+    result, output = generate_row(tmp_path)
+    assert result.returncode == 0, result.stderr
+    rows = switches(output.read_text())
+    assert [row[0] for row in rows] == list(SPLIT)
+    for row in rows:
+        bot, vref, vss, vin, ctl, sample, vdd = row
+        assert (vref, vss, vin, sample, vdd) == ("VREF", "VSS", "VIN", "sample", "VDD")
+        assert ctl == ("VSS" if bot == "maind" else f"ctl_{bot}")
+    header = re.search(r"^\.subckt bp_row (.*)$", output.read_text(), re.M).group(1).split()
+    assert "ctl_maind" not in header and "ctl_subd" in header
+
+
+def test_row_follows_another_weight_list(tmp_path):
+    weights = tmp_path / "weights.tcl"
+    weights.write_text("set weights {b 5 a 3 maind 1}\n")
+    result, output = generate_row(tmp_path, weights)
+    assert result.returncode == 0, result.stderr
+    assert [row[0] for row in switches(output.read_text())] == ["b", "a", "maind"]
+
+
+def test_row_garbled_weights_fail(tmp_path):
+    for body in ("set weights {main6 64 main5 abc}\n",
+                 "set weights {main6 64 main5}\n",
+                 "set other 1\n"):
+        weights = tmp_path / "weights.tcl"
+        weights.write_text(body)
+        result, output = generate_row(tmp_path, weights)
+        assert result.returncode != 0, body
+        assert not output.exists()
