@@ -37,10 +37,12 @@ study or run that made each figure.
      - serious
      - NAND and NOR drivers gated by ``sample``, so both devices are off
        while tracking and break before make on every edge.
-     - Open. ``bp_switch`` is not drawn. The ``track`` bench
-       (``track_error_lsb``) and a check that every bottom plate ends
-       tracking within 0.25 LSB of VIN will cover it
-       (``sar_core:spec:track_*``).
+     - Partly. ``bp_switch`` is drawn with NAND and NOR drivers gated by
+       ``sample`` and signed off in ``bp_row`` (drc, lvs, pex).
+       ``doc/switch_study`` (``study.py``, tables in ``results.md``) shows
+       every held state drawing at most 80 nA at ff_1v98_125c, and at most
+       0.062 fC passing from VREF to VSS on a control edge. The ``track``
+       bench on the core is not written (``sar_core:spec:track_*``).
    * - R2
      - Removing one unit from the 128-unit MSB net was argued, but no net
        holds 128 units, and a layout-only change fails LVS, which leaves the
@@ -85,14 +87,22 @@ study or run that made each figure.
      - serious
      - CMOS reset with half-size dummies on both devices, sized against the
        VIN gates.
-     - Open. ``track`` bench, rows ``track_overshoot`` and
-       ``track_undershoot`` (``sar_core:spec:track_*``).
+     - Partly. ``top_reset`` is drawn as a CMOS gate with half-size
+       dummies and signed off alone (drc, lvs, pex). The switch study's
+       tracking run steps every bottom plate from a rail with the reset
+       holding ``top``, at ss_1v62_m40c and tt_1v80_27c. The ``track`` bench
+       on the core, rows ``track_overshoot`` and ``track_undershoot``, is
+       not written (``sar_core:spec:track_*``).
    * - R7
      - A transmission gate is weakest just above VCM, not at full scale, so a
        full-scale tracking step hides a 2.1 LSB error at 0.88 V.
      - serious
      - VIN gates sized at 0.80 V to 0.95 V at ss_1v62_m40c.
-     - Open. ``track`` bench, row ``track_error``.
+     - Partly. The gate of ``bp_switch`` (N 20/0.15, P 32/0.35) peaks at
+       699 kohm for VIN of 0.95 V, and the worst step, from VSS into
+       0.96 V, leaves 0.009 LSB of sampled error at ss_1v62_m40c
+       (``doc/switch_study``, tables 1 and 2). The ``track`` bench on the
+       core, row ``track_error``, is not written.
    * - R8
      - Signoff runs only benches that a row names, so ``energy2b`` and
        ``carry`` would never run.
@@ -108,8 +118,11 @@ study or run that made each figure.
      - L of at least 0.35 um on every PMOS that can be off with VREF or VDD
        across it, widths set by settling.
      - Partly. Every PMOS of the comparator is a ``pfet_pair`` finger of
-       L = 0.5 um, and signoff's lvs of ``comparator`` compares the sizes.
-       The ``current`` bench at ff_1v98_125c is not written
+       L = 0.5 um, every PMOS of ``bp_switch`` has L = 0.35 um and those of
+       ``top_reset`` L = 0.35 um (inverter) or 1.0 um, and signoff's lvs
+       compares the sizes. All sixteen switches and the reset leak at most
+       80 nA in any held state at ff_1v98_125c (``doc/switch_study``,
+       table 4). The ``current`` bench at ff_1v98_125c is not written
        (``sar_core:spec:current``).
    * - M1
      - capm.2a was taken as the pitch rule, but capm.11 (1.34 um from a MiM
@@ -159,9 +172,13 @@ study or run that made each figure.
        devices get L of at least 0.25 um. The study proposes N 4/0.5 with
        P 2/0.5 (31 kohm at ss_1v62_m40c, 0.12 LSB over 80 us at
        ff_1v98_125c).
-     - Open. The reset switch is not drawn (``sar_core:spec:hold_droop``).
-       Figures from ``doc/review_study`` (``gen_leak.sh``, ``gen_cand.sh``,
-       ``gen_ron.sh``, results in its ``results.md``).
+     - Partly. ``top_reset`` is drawn at N 4/1.0 with P 2/1.0, because the
+       proposed 0.5 um length drooped 0.109 LSB over 80 us at ff_1v98_125c.
+       At 1.0 um the switch study gives 0.053 LSB there and 0.064 LSB at the
+       crossing ff_1v62_125c (``doc/switch_study``, table 5). The ``hold``
+       bench on the core is not written (``sar_core:spec:hold_droop``).
+       First figures from ``doc/review_study`` (``gen_leak.sh``,
+       ``gen_cand.sh``, ``gen_ron.sh``, results in its ``results.md``).
    * - S2
      - A register that keeps the old word while tracking drives ``top``
        past a rail when SAMPLE falls (2.28 V and -0.65 V at ss_1v62_m40c
