@@ -87,22 +87,25 @@ study or run that made each figure.
      - serious
      - CMOS reset with half-size dummies on both devices, sized against the
        VIN gates.
-     - Partly. ``top_reset`` is drawn as a CMOS gate with half-size
-       dummies and signed off alone (drc, lvs, pex). The switch study's
-       tracking run steps every bottom plate from a rail with the reset
-       holding ``top``, at ss_1v62_m40c and tt_1v80_27c. The ``track`` bench
-       on the core, rows ``track_overshoot`` and ``track_undershoot``, is
-       not written (``sar_core:spec:track_*``).
+     - Open, and not yet mended. ``top_reset`` is drawn as a CMOS gate with
+       half-size dummies and signed off alone (drc, lvs, pex). The switch
+       study's tracking run shows that a full-scale step still takes
+       ``top`` 0.56 V above VDD and 0.51 V below VSS at ss_1v62_m40c,
+       because the VIN gates move the bottom plates within nanoseconds and no
+       reset can follow (``doc/switch_study``, ``sizes.md`` section 3). The
+       rows ``track_overshoot`` and ``track_undershoot`` will fail until the
+       bottom plates are slowed (``sar_core:spec:track_*``).
    * - R7
      - A transmission gate is weakest just above VCM, not at full scale, so a
        full-scale tracking step hides a 2.1 LSB error at 0.88 V.
      - serious
      - VIN gates sized at 0.80 V to 0.95 V at ss_1v62_m40c.
      - Partly. The gate of ``bp_switch`` (N 20/0.15, P 32/0.35) peaks at
-       699 kohm for VIN of 0.95 V, and the worst step, from VSS into
-       0.96 V, leaves 0.009 LSB of sampled error at ss_1v62_m40c
-       (``doc/switch_study``, tables 1 and 2). The ``track`` bench on the
-       core, row ``track_error``, is not written.
+       699 kohm for VIN of 0.95 V. On the 4 um unit the worst step, from VSS
+       into 0.96 V, left 0.009 LSB of sampled error at ss_1v62_m40c, and on
+       the 2 um unit every case is below 0.0001 LSB (``doc/switch_study``,
+       tables 1 and 2). The ``track`` bench on the core, row
+       ``track_error``, is not written.
    * - R8
      - Signoff runs only benches that a row names, so ``energy2b`` and
        ``carry`` would never run.
@@ -172,11 +175,13 @@ study or run that made each figure.
        devices get L of at least 0.25 um. The study proposes N 4/0.5 with
        P 2/0.5 (31 kohm at ss_1v62_m40c, 0.12 LSB over 80 us at
        ff_1v98_125c).
-     - Partly. ``top_reset`` is drawn at N 4/1.0 with P 2/1.0, because the
-       proposed 0.5 um length drooped 0.109 LSB over 80 us at ff_1v98_125c.
-       At 1.0 um the switch study gives 0.053 LSB there and 0.064 LSB at the
-       crossing ff_1v62_125c (``doc/switch_study``, table 5). The ``hold``
-       bench on the core is not written (``sar_core:spec:hold_droop``).
+     - Partly. ``top_reset`` is drawn at N 4/1.0 with P 2/1.0, because on
+       the 4 um unit the proposed 0.5 um length drooped 0.109 LSB over 80 us
+       at ff_1v98_125c and 1.0 um 0.053 LSB. On the 2 um unit the same
+       leakage gives 0.162 LSB there and 0.206 LSB at the crossing
+       ff_1v62_125c, inside the row's 0.25 LSB but over the design target of
+       0.1 LSB (``doc/switch_study``, table 5). The ``hold`` bench on the
+       core is not written (``sar_core:spec:hold_droop``).
        First figures from ``doc/review_study`` (``gen_leak.sh``,
        ``gen_cand.sh``, ``gen_ron.sh``, results in its ``results.md``).
    * - S2

@@ -9,11 +9,11 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, str(ROOT / "doc" / "cdac_study"))
+sys.path.insert(0, str(ROOT / "sizing"))
 import bitcap  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "bitcap"
-SCRIPT = ROOT / "doc" / "cdac_study" / "bitcap.py"
+SCRIPT = ROOT / "sizing" / "bitcap.py"
 
 
 def test_parse_counts_units_and_wiring():

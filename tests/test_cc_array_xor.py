@@ -12,10 +12,11 @@ from conftest import ROOT, run_magic
 XOR = ROOT / "checks" / "xor.py"
 REFERENCE = ROOT / "tests" / "cases" / "cc_array_reference"
 
-# The reference was built by tests/cases/make_cc_reference.sh with the
-# tiler from before cc_array was split into one procedure a step. Its rows
-# hold at most three tracks a side, below every stub neck, so the neck
-# clearance leaves it as it was.
+# The reference was built by tests/cases/make_cc_reference.sh. Built first
+# with the tiler from before cc_array was split into one procedure a step,
+# it proved the split; it was built again with the 2 um unit and tracks in
+# the channels (the commit is in its generated_by property), and now holds
+# the layout to that.
 BUILD = """
 lappend auto_path {%(tcl)s}
 package require becktile

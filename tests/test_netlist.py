@@ -23,13 +23,19 @@ def generate(tmp_path, weights=None):
     return result, output
 
 
+def leaf_size():
+    text = (ROOT / "cells" / "cap_unit.spice").read_text()
+    return re.search(r"cap_mim_m3_1\s+(w=\S+\s+l=\S+)", text).group(1).split()
+
+
 def units(text):
+    size = leaf_size()
     count = Counter()
     for line in text.splitlines():
         fields = line.split()
         if fields and fields[0].startswith("X"):
             assert fields[3] == "sky130_fd_pr__cap_mim_m3_1", line
-            assert fields[4:] == ["w=4", "l=4"], line
+            assert fields[4:] == size, line
             count[(fields[1], fields[2])] += 1
     return count
 

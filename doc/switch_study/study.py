@@ -11,28 +11,41 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "sizing"))
+import unit_cap  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 RUN = HERE / "run"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
-# name: process, VDD, temperature, MiM unit in fF at the corner's cap
-# setting (from doc/review_study, unit_cap.sp, unit_cap_low.sp and
-# unit_cap_high.sp)
+
+
+def drawn_unit(cap):
+    """The drawn unit's capacitance in fF at cap corner CAP, from the kit's
+    combined model and the size in cells/cap_unit.spice."""
+    text = (ROOT / "cells" / "cap_unit.spice").read_text()
+    side = float(re.search(r"cap_mim_m3_1\s+w=([0-9.]+)", text).group(1))
+    return unit_cap.unit_capacitance(side, unit_cap.combined_model(cap)) * 1e15
+
+
+# name: process, VDD, temperature, MiM unit in fF at the corner's cap setting
 CORNERS = {
-    "tt_1v80_27c":  ("tt", 1.80, 27, 34.45),
-    "ss_1v62_m40c": ("ss", 1.62, -40, 40.18),
-    "ss_1v62_125c": ("ss", 1.62, 125, 40.18),
-    "ff_1v98_125c": ("ff", 1.98, 125, 29.27),
+    "tt_1v80_27c":  ("tt", 1.80, 27, drawn_unit("nom")),
+    "ss_1v62_m40c": ("ss", 1.62, -40, drawn_unit("high")),
+    "ss_1v62_125c": ("ss", 1.62, 125, drawn_unit("high")),
+    "ff_1v98_125c": ("ff", 1.98, 125, drawn_unit("low")),
 }
+
 # crossings of the specification's ranges, outside its corners
 CROSSINGS = {
-    "ff_1v62_125c": ("ff", 1.62, 125, 29.27),
-    "ss_1v98_m40c": ("ss", 1.98, -40, 40.18),
-    "ss_1v62_m40c_caplow": ("ss", 1.62, -40, 29.27),
+    "ff_1v62_125c": ("ff", 1.62, 125, drawn_unit("low")),
+    "ss_1v98_m40c": ("ss", 1.98, -40, drawn_unit("high")),
+    "ss_1v62_m40c_caplow": ("ss", 1.62, -40, drawn_unit("low")),
 }
 CORNERS_AND_CROSSINGS = {**CORNERS, **CROSSINGS}
-TOP_PARASITIC = 0.05                   # of the array, from the top plate to VSS
+# top plate to VSS and substrate in the extracted cdac (447 fF), rounded up
+TOP_PARASITIC_F = 450e-15
 TRACK_TIME = 19e-6                     # two periods less a 1 us non-overlap
 LEVELS = (0.80, 0.85, 0.90, 0.95, 0.96, 0.98, 1.00, 1.02)
 HOLD = 80e-6
@@ -88,8 +101,7 @@ def array(word, reset="top_reset"):
             lines.append(f"V{control} {control} 0 {{{value}*vdd}}")
         lines.append(f"X{net} b_{net} VREF 0 VIN {control} sample VDD bp_switch")
         lines.append(f"C{net} b_{net} top {{{weight}*cu}}")
-    total = sum(weight for _, weight in weights())
-    lines.append(f"Cp top 0 {{{TOP_PARASITIC * total}*cu}}")
+    lines.append(f"Cp top 0 {TOP_PARASITIC_F}")
     lines.append(f"Xreset top VCM sample_top VDD 0 {reset}")
     return lines
 
@@ -132,8 +144,12 @@ def track_deck(corner, cases):
                   f"let charge = {sampled_charge()}",
                   f"meas tran b64 find v(b_main6) at={TRACK_TIME}",
                   f"meas tran q find charge at={TRACK_TIME}",
+                  "meas tran high max v(top)",
+                  "meas tran low min v(top)",
                   f"echo \"track_b64_{index} = $&b64\"",
-                  f"echo \"track_q_{index} = $&q\""]
+                  f"echo \"track_q_{index} = $&q\"",
+                  f"echo \"track_high_{index} = $&high\"",
+                  f"echo \"track_low_{index} = $&low\""]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -320,12 +336,17 @@ def settling_time(rows, edge, end, tolerance):
 
 # ---------------------------------------------------------------- studies ---
 
+def top_capacitance(corner):
+    """The whole top node: the array at the corner's unit and the parasitic."""
+    unit = CORNERS_AND_CROSSINGS[corner][3] * 1e-15
+    return sum(weight for _, weight in weights()) * unit + TOP_PARASITIC_F
+
+
 def lsb_charge(corner, volts):
     """A change of top by VOLTS in LSB, counted as charge on the whole top
     node over Cu VREF."""
-    vdd = CORNERS_AND_CROSSINGS[corner][1]
-    total = sum(weight for _, weight in weights())
-    return total * (1 + TOP_PARASITIC) * volts / vdd
+    _, vdd, _, unit = CORNERS_AND_CROSSINGS[corner]
+    return top_capacitance(corner) * volts / (unit * 1e-15 * vdd)
 
 
 def study_ron(corner):
@@ -341,21 +362,25 @@ def study_ron(corner):
 def study_track(corner):
     vdd = CORNERS_AND_CROSSINGS[corner][1]
     cases = [(level, start) for level in LEVELS for start in (0.0, vdd)]
+    cases += [(vdd, 0.0), (0.0, vdd)]
     text = run(f"track_{corner}", track_deck(corner, cases))
-    names = [f"track_{kind}_{index}" for index in range(len(cases)) for kind in ("b64", "q")]
+    names = [f"track_{kind}_{index}" for index in range(len(cases))
+             for kind in ("b64", "q", "high", "low")]
     found = figures(text, names, f"track_{corner}")
     lsb = vdd / 256
     rows = []
     for index, (level, start) in enumerate(cases):
         bot = (found[f"track_b64_{index}"] - level) / lsb
         sampled = (found[f"track_q_{index}"] - (vdd / 2 - level)) / lsb
-        rows.append((level, start, bot, sampled))
+        beyond = max(found[f"track_high_{index}"] - vdd, -found[f"track_low_{index}"], 0.0)
+        rows.append((level, start, bot, sampled, beyond))
     return {"corner": corner, "rows": rows}
 
 
 def study_settle(corner):
-    vdd = CORNERS_AND_CROSSINGS[corner][1]
-    lsb = vdd / 256 / (1 + TOP_PARASITIC)
+    _, vdd, _, unit = CORNERS_AND_CROSSINGS[corner]
+    array = sum(weight for _, weight in weights()) * unit * 1e-15
+    lsb = vdd / 256 * array / top_capacitance(corner)
     rows = []
     for vin in (0.0, vdd):
         run(f"settle_{corner}_{vin}", settle_deck(corner, vin))
@@ -421,9 +446,11 @@ def engineering(value, unit):
 
 
 def report(results):
+    units = ", ".join(f"{CORNERS_AND_CROSSINGS[corner][3]:.2f} fF at {corner}" for corner in CORNERS)
     lines = ["# Switch study: figures", "",
              "Written by `doc/switch_study/study.py` from the runs in `doc/switch_study/run/`;"
-             " do not edit. Each table names its deck.", ""]
+             " do not edit. Each table names its deck. The MiM unit is the drawn one at each"
+             f" corner's cap setting: {units}.", ""]
 
     lines += ["## 1 Transmission-gate resistance against VIN (ron_CORNER.sp)", "",
               "The VIN gate of one `bp_switch` is on (sample high), and `bot` is held 1 mV"
@@ -438,15 +465,18 @@ def report(results):
 
     lines += ["", "## 2 Tracking error after a step from a rail (track_CORNER.sp)", "",
               f"All sixteen switches with their groups at the corner's MiM unit, the reset"
-              f" and {TOP_PARASITIC:.0%} top parasitic. Each case starts with every bottom"
+              f" and {TOP_PARASITIC_F * 1e15:.0f} fF from `top` to VSS. Each case starts with every bottom"
               f" plate at the rail and `top` at VCM, and is read after"
               f" {TRACK_TIME * 1e6:.0f} us. The 64-unit column is `main6` less VIN; the"
               " sampled column is the charge on the top plate against the ideal one, as an"
-              " input-referred error.", "",
-              "| corner | VIN | from | 64-unit group (LSB) | sampled (LSB) |", "|---|---|---|---|---|"]
+              " input-referred error. The last column is how far `top` went beyond VDD"
+              " or below VSS during the step.", "",
+              "| corner | VIN | from | 64-unit group (LSB) | sampled (LSB) | top beyond a rail |",
+              "|---|---|---|---|---|---|"]
     for item in results["track"]:
-        for level, start, bot, sampled in item["rows"]:
-            lines.append(f"| {item['corner']} | {level:.2f} V | {start:.2f} V | {bot:+.4f} | {sampled:+.4f} |")
+        for level, start, bot, sampled, beyond in item["rows"]:
+            lines.append(f"| {item['corner']} | {level:.2f} V | {start:.2f} V | {bot:+.4f} | "
+                         f"{sampled:+.4f} | {beyond * 1e3:.0f} mV |")
 
     lines += ["", "## 3 Settling (settle_CORNER_VIN.dat)", "",
               "Lumped array. SAMPLE falls at 2 us onto the MSB test word (the MSB test"
@@ -512,7 +542,7 @@ def hand_checks(results):
         corner = item["corner"]
         _, vdd, _, unit = CORNERS_AND_CROSSINGS[corner]
         current = -leak[corner]["rows"][1][1]["vtop"]
-        capacitance = sum(w for _, w in weights()) * (1 + TOP_PARASITIC) * unit * 1e-15
+        capacitance = top_capacitance(corner)
         hand = current * HOLD / capacitance
         change = item["rows"][1][1]
         ratio = change / hand if hand else float("nan")

@@ -9,24 +9,27 @@ namespace eval becktile {
     # MiM plate lie where capm.11 keeps every unrelated metal3 away, so no
     # shield reaches under them. The plate is "size" less two necks.
     variable leaf [dict create \
-        size        6.68 \
+        size        4.68 \
         neck        1.34 \
         stub        0.40 \
         jog         {0.52 0.78} \
-        tab_via     {0.97 1.23} \
-        pad_top     1.30]
+        tab_via     {0.97 1.23}]
 
     # array rules (um)
-    # The channel between rows is 1.20 um of metal3 shield with a 0.40 um
-    # trunk in its middle, so a dummy's stub tip stays 0.40 um from it.
+    # The channel between two rows is metal3 shield with a 0.40 um trunk in
+    # its middle and, under the shield, the metal2 tracks of the row above.
+    # It is at least "channel" high, so a dummy's stub tip stays 0.40 um
+    # from the trunk; the column gap between units is "gap_x".
     variable rule [dict create \
         channel     1.20 \
+        gap_x       1.20 \
         trunk       0.40 \
         ring        2.00 \
         ring_right  2.40 \
         spine       {0.90 1.70} \
         track       0.28 \
         track_pitch 0.44 \
+        track_edge  0.30 \
         bus         0.40 \
         bus_pitch   0.80 \
         gap         0.40 \
@@ -35,13 +38,14 @@ namespace eval becktile {
 
 # ----------------------------------------------------------------- layout ---
 
-# Returns a dict: rows, cols, pitch, placement and tracks
-# (the largest number of bottom-plate tracks on one side of a row).
+# Returns a dict: rows, cols, pitch {x y}, placement and tracks (the
+# largest number of bottom-plate tracks on one side of a row).
 proc becktile::cc_array {name weights args} {
     set options [ArrayOptions $args]
     set nets [ArrayNets $weights [dict get $options -nets]]
     set frame [ArrayFrame $weights $nets]
     set tracks [AssignTracks $frame]
+    set frame [ArrayPitch $frame [dict get $tracks count]]
 
     load $name
     if {[llength [cellname list children $name]] > 0} {
@@ -60,8 +64,8 @@ proc becktile::cc_array {name weights args} {
     PaintPorts $frame $land $index
 
     return [dict create rows [dict get $frame rows] cols [dict get $frame cols] \
-        pitch [dict get $frame pitch] placement [dict get $frame placement] \
-        tracks [dict get $tracks count]]
+        pitch [list [dict get $frame pitch_x] [dict get $frame pitch_y]] \
+        placement [dict get $frame placement] tracks [dict get $tracks count]]
 }
 
 # ---------------------------------------------------------------- options ---
@@ -113,14 +117,26 @@ proc becktile::ArrayFrame {weights nets} {
         lassign $entry row col bit
         dict set site [expr {$row + 1}],[expr {$col + 1}] $bit
     }
-    set size     [dict get $leaf size]
-    set pitch    [expr {$size + [dict get $rule channel]}]
-    set last_row [expr {$rows + 1}]
-    set last_col [expr {$cols + 1}]
     return [dict create rows $rows cols $cols placement $placement site $site \
-        nets $nets pitch $pitch last_row $last_row last_col $last_col \
-        x_end [expr {$last_col * $pitch + $size}] \
-        y_top [expr {$last_row * $pitch + $size}]]
+        nets $nets last_row [expr {$rows + 1}] last_col [expr {$cols + 1}]]
+}
+
+# Channel height for COUNT tracks, and the pitches and outline that follow.
+proc becktile::ArrayPitch {frame count} {
+    variable leaf
+    variable rule
+    set size    [dict get $leaf size]
+    set edge    [dict get $rule track_edge]
+    set needed  [expr {2 * $edge + ($count - 1) * [dict get $rule track_pitch]}]
+    set channel [expr {max([dict get $rule channel], $needed)}]
+    set pitch_x [expr {$size + [dict get $rule gap_x]}]
+    set pitch_y [expr {$size + $channel}]
+    dict set frame channel $channel
+    dict set frame pitch_x $pitch_x
+    dict set frame pitch_y $pitch_y
+    dict set frame x_end [expr {[dict get $frame last_col] * $pitch_x + $size}]
+    dict set frame y_top [expr {[dict get $frame last_row] * $pitch_y + $size}]
+    return $frame
 }
 
 # ------------------------------------------------------------------ sites ---
@@ -129,8 +145,8 @@ proc becktile::PlaceSites {frame unit dummy} {
     dict with frame {}
     for {set j 0} {$j <= $last_row} {incr j} {
         for {set i 0} {$i <= $last_col} {incr i} {
-            set x [expr {$i * $pitch}]
-            set y [expr {$j * $pitch}]
+            set x [expr {$i * $pitch_x}]
+            set y [expr {$j * $pitch_y}]
             if {[dict exists $site $j,$i]} {
                 place_cell $unit u_${j}_$i $x $y
             } else {
@@ -148,7 +164,6 @@ proc becktile::PaintShield {frame} {
     variable rule
     dict with frame {}
     set size    [dict get $leaf size]
-    set channel [dict get $rule channel]
     set ring    [dict get $rule ring]
     set ringr   [dict get $rule ring_right]
 
@@ -157,7 +172,7 @@ proc becktile::PaintShield {frame} {
     rect m3 [expr {-$ring}] 0 0 $y_top
     rect m3 $x_end 0 [expr {$x_end + $ringr}] $y_top
     for {set j 0} {$j < $last_row} {incr j} {
-        set y [expr {$j * $pitch + $size}]
+        set y [expr {$j * $pitch_y + $size}]
         rect m3 0 $y $x_end [expr {$y + $channel}]
     }
 }
@@ -173,9 +188,9 @@ proc becktile::SpineX {frame} {
 }
 
 # Gap between a row's top edge and the trunk in the channel above it.
-proc becktile::TrunkGap {} {
+proc becktile::TrunkGap {frame} {
     variable rule
-    return [expr {([dict get $rule channel] - [dict get $rule trunk]) / 2.0}]
+    return [expr {([dict get $frame channel] - [dict get $rule trunk]) / 2.0}]
 }
 
 # Metal4 trunk in the middle of each channel, and the spine joining them.
@@ -186,12 +201,12 @@ proc becktile::PaintTrunks {frame} {
     set size  [dict get $leaf size]
     set stub  [dict get $leaf stub]
     set trunk [dict get $rule trunk]
-    set half  [TrunkGap]
+    set half  [TrunkGap $frame]
     lassign [SpineX $frame] spine_x1 spine_x2
 
     for {set j 0} {$j < $last_row} {incr j} {
-        set y1 [expr {$j * $pitch + $size + $half}]
-        rect m4 [expr {$pitch + $size / 2.0 - $stub / 2.0}] $y1 $spine_x2 [expr {$y1 + $trunk}]
+        set y1 [expr {$j * $pitch_y + $size + $half}]
+        rect m4 [expr {$pitch_x + $size / 2.0 - $stub / 2.0}] $y1 $spine_x2 [expr {$y1 + $trunk}]
     }
     set spine_y1 [expr {$size + $half}]
     set spine_y2 [expr {$y_top + [dict get $rule ring]}]
@@ -206,13 +221,13 @@ proc becktile::PaintStubs {frame} {
     set size  [dict get $leaf size]
     set stub  [dict get $leaf stub]
     set trunk [dict get $rule trunk]
-    set half  [TrunkGap]
+    set half  [TrunkGap $frame]
 
     dict for {key bit} $site {
         lassign [split $key ,] j i
-        set x1 [expr {$i * $pitch + ($size - $stub) / 2.0}]
+        set x1 [expr {$i * $pitch_x + ($size - $stub) / 2.0}]
         set x2 [expr {$x1 + $stub}]
-        set y  [expr {$j * $pitch}]
+        set y  [expr {$j * $pitch_y}]
         rect m4 $x1 [expr {$y + $size}] $x2 [expr {$y + $size + $half + $trunk / 2.0}]
         rect m4 $x1 [expr {$y - $half - $trunk / 2.0}] $x2 $y
     }
@@ -244,12 +259,12 @@ proc becktile::TieDummies {frame} {
     set lip  [expr {[dict get $leaf stub] / 2.0}]
 
     for {set i 0} {$i <= $last_col} {incr i} {
-        set cx [expr {$i * $pitch + $size / 2.0}]
+        set cx [expr {$i * $pitch_x + $size / 2.0}]
         ring_via [expr {$cx - $lip}] -0.5 [expr {$cx + $lip}] 0
         ring_via [expr {$cx - $lip}] $y_top [expr {$cx + $lip}] [expr {$y_top + 0.5}]
     }
     for {set j 1} {$j < $last_row} {incr j} {
-        set cy [expr {$j * $pitch + $size / 2.0}]
+        set cy [expr {$j * $pitch_y + $size / 2.0}]
         ring_via -0.5 [expr {$cy - $lip}] 0 [expr {$cy + $lip}]
         ring_via $x_end [expr {$cy - $lip}] [expr {$x_end + 0.5}] [expr {$cy + $lip}]
     }
@@ -257,10 +272,10 @@ proc becktile::TieDummies {frame} {
 
 # ----------------------------------------------------------- bottom plate ---
 
-# One metal2 track per net and side in each row: the left side holds the
-# columns up to the middle. Returns a dict with "count" (the most tracks on
-# one side of a row), "J,SIDE,order" (the nets in track order) and
-# "J,SIDE,NET" (the columns of NET).
+# One metal2 track per net and side for each row, in the channel below it:
+# the left side holds the columns up to the middle. Returns a dict with
+# "count" (the most tracks on one side of a row), "J,SIDE,order" (the nets
+# in track order) and "J,SIDE,NET" (the columns of NET).
 proc becktile::AssignTracks {frame} {
     dict with frame {}
     set groups [concat $nets VSS]
@@ -293,11 +308,6 @@ proc becktile::AssignTracks {frame} {
             }
             dict set tracks $j,$side,order $order
         }
-    }
-
-    set room [llength [TrackSlots]]
-    if {[dict get $tracks count] > $room} {
-        error "becktile::cc_array: [dict get $tracks count] bottom-plate tracks on one side of a row, room for $room"
     }
     return $tracks
 }
@@ -363,7 +373,7 @@ proc becktile::PaintBuses {frame tracks buses} {
             for {set j 1} {$j < $last_row} {incr j} {
                 if {[dict exists $tracks $j,$side,$group]} {
                     set k [lsearch [dict get $tracks $j,$side,order] $group]
-                    set ty [expr {$j * $pitch + [track_y $k]}]
+                    set ty [expr {$j * $pitch_y + [track_y $k]}]
                     if {$ty > $top_y} {
                         set top_y $ty
                     }
@@ -414,26 +424,27 @@ proc becktile::TrackEnd {frame buses group side y} {
 }
 
 # Metal2 tracks from the bus to the farthest unit, with a metal1 jog from
-# each unit's tab up to its track.
+# each unit's tab down to its track.
 proc becktile::PaintTracks {frame tracks buses} {
+    variable leaf
     dict with frame {}
+    lassign [dict get $leaf jog] jog_x1 jog_x2
     for {set j 1} {$j < $last_row} {incr j} {
         foreach side {left right} {
             set k 0
             foreach group [dict get $tracks $j,$side,order] {
-                set ty [expr {$j * $pitch + [track_y $k]}]
+                set ty [expr {$j * $pitch_y + [track_y $k]}]
                 set columns [dict get $tracks $j,$side,$group]
                 set end_x [TrackEnd $frame $buses $group $side $ty]
-                lassign [JogColumn [track_y $k]] jog_x1 jog_x2
                 if {$side eq "left"} {
-                    set far [expr {[tcl::mathfunc::max {*}$columns] * $pitch + $jog_x2 + 0.07}]
+                    set far [expr {[tcl::mathfunc::max {*}$columns] * $pitch_x + $jog_x2 + 0.07}]
                     rect m2 $end_x [expr {$ty - 0.14}] $far [expr {$ty + 0.14}]
                 } else {
-                    set far [expr {[tcl::mathfunc::min {*}$columns] * $pitch + $jog_x1 - 0.07}]
+                    set far [expr {[tcl::mathfunc::min {*}$columns] * $pitch_x + $jog_x1 - 0.07}]
                     rect m2 $far [expr {$ty - 0.14}] $end_x [expr {$ty + 0.14}]
                 }
                 foreach i $columns {
-                    PaintJog [expr {$i * $pitch}] [expr {$j * $pitch}] $ty
+                    PaintJog [expr {$i * $pitch_x}] [expr {$j * $pitch_y}] $ty
                 }
                 incr k
             }
@@ -441,35 +452,14 @@ proc becktile::PaintTracks {frame tracks buses} {
     }
 }
 
-# Metal1 column {x1 x2} of the jog up to a track centred TRACK above the
-# row's lower edge. The column beside the tab lies under the left stub's
-# neck, so a jog that would cross the neck runs up the middle of the
-# column gap instead.
-proc becktile::JogColumn {track} {
-    variable leaf
-    variable rule
-    lassign [dict get $leaf jog] x1 x2
-    lassign [dict get $leaf tab_via] tab_y1
-    if {![Overlaps [expr {$tab_y1 - 0.03}] [expr {$track + 0.16}] {*}[SideNeckY]]} {
-        return [list $x1 $x2]
-    }
-    set middle [expr {-[dict get $rule channel] / 2.0}]
-    set half [expr {($x2 - $x1) / 2.0}]
-    return [list [expr {$middle - $half}] [expr {$middle + $half}]]
-}
-
-# Jog of the unit whose lower-left corner is X Y to the track centred at TY.
+# Jog of the unit whose lower-left corner is X Y to the track centred at TY,
+# below the unit. It runs beside the tab, clear of the lower stub's neck.
 proc becktile::PaintJog {x y ty} {
     variable leaf
-    lassign [dict get $leaf jog] tab_x1 tab_x2
+    lassign [dict get $leaf jog] jog_x1 jog_x2
     lassign [dict get $leaf tab_via] tab_y1 tab_y2
-    lassign [JogColumn [expr {$ty - $y}]] jog_x1 jog_x2
-    rect via1 [expr {$x + $tab_x1}] [expr {$y + $tab_y1}] [expr {$x + $tab_x2}] [expr {$y + $tab_y2}]
-    if {$jog_x1 != $tab_x1} {
-        rect m1 [expr {$x + $jog_x1}] [expr {$y + $tab_y1 - 0.03}] [expr {$x + $tab_x2}] \
-            [expr {$y + $tab_y2 + 0.03}]
-    }
-    rect m1 [expr {$x + $jog_x1}] [expr {$y + $tab_y1 - 0.03}] [expr {$x + $jog_x2}] [expr {$ty + 0.16}]
+    rect via1 [expr {$x + $jog_x1}] [expr {$y + $tab_y1}] [expr {$x + $jog_x2}] [expr {$y + $tab_y2}]
+    rect m1 [expr {$x + $jog_x1}] [expr {$ty - 0.16}] [expr {$x + $jog_x2}] [expr {$y + $tab_y2 + 0.03}]
     rect via1 [expr {$x + $jog_x1}] [expr {$ty - 0.13}] [expr {$x + $jog_x2}] [expr {$ty + 0.13}]
 }
 
@@ -486,49 +476,10 @@ proc becktile::PaintPorts {frame land index} {
 
 # ---------------------------------------------------------------- helpers ---
 
-# Centres of the track slots above a row's lower edge that stay clear of
-# the stub necks: a track under a neck would couple its bit straight to
-# the top plate.
-proc becktile::TrackSlots {} {
-    variable leaf
-    variable rule
-    set size  [dict get $leaf size]
-    set neck  [dict get $leaf neck]
-    set half  [expr {[dict get $rule track] / 2.0}]
-    set slots {}
-    set y [expr {[dict get $leaf pad_top] + 0.14 + $half}]
-    while {$y + $half <= $size - 0.14} {
-        if {![Overlaps [expr {$y - $half}] [expr {$y + $half}] {*}[SideNeckY]]
-                && ![Overlaps [expr {$y - $half}] [expr {$y + $half}] 0 $neck]
-                && ![Overlaps [expr {$y - $half}] [expr {$y + $half}] \
-                    [expr {$size - $neck}] $size]} {
-            lappend slots $y
-        }
-        set y [expr {$y + [dict get $rule track_pitch]}]
-    }
-    return $slots
-}
-
-# Centre of track k above a row's lower edge.
+# Centre of track k of a row, below the row's lower edge in the channel.
 proc becktile::track_y {k} {
-    set slots [TrackSlots]
-    if {$k >= [llength $slots]} {
-        error "becktile::track_y: track $k, room for [llength $slots]"
-    }
-    return [lindex $slots $k]
-}
-
-# y range {y1 y2} of the left and right stubs' necks within a leaf.
-proc becktile::SideNeckY {} {
-    variable leaf
-    set middle [expr {[dict get $leaf size] / 2.0}]
-    set half [expr {[dict get $leaf stub] / 2.0}]
-    return [list [expr {$middle - $half}] [expr {$middle + $half}]]
-}
-
-# Whether the open ranges (a1, a2) and (b1, b2) share any length.
-proc becktile::Overlaps {a1 a2 b1 b2} {
-    expr {$a1 < $b2 - 1e-9 && $b1 < $a2 - 1e-9}
+    variable rule
+    return [expr {-[dict get $rule track_edge] - $k * [dict get $rule track_pitch]}]
 }
 
 # via2 from a 0.28 um track onto a 0.40 um metal3 bus whose left edge is x

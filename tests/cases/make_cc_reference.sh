@@ -2,20 +2,20 @@
 # ---------------------------------------------------------------------------
 # make_cc_reference.sh    reference layout of a small array, older tiler
 # ---------------------------------------------------------------------------
-# Builds the array {1 2 4 8 16} with the tiler as it stood at COMMIT and
-# writes it to tests/cases/cc_array_reference. The layout test builds the
-# same array with the tiler of the work tree and XORs the two.
+# Builds the array {1 2 4 8 16} with the tiler and the leaf cells as they
+# stood at COMMIT and writes it to tests/cases/cc_array_reference. The
+# layout test builds the same array with the work tree and XORs the two.
 set -euo pipefail
-commit=${1:-571ce45}
+commit=${1:?usage: make_cc_reference.sh COMMIT}
 root=$(git -C "$(dirname "$0")" rev-parse --show-toplevel)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-git -C "$root" archive "$commit" tcl | tar -x -C "$work"
+git -C "$root" archive "$commit" tcl cells | tar -x -C "$work"
 cat > "$work/build.tcl" <<TCL
 lappend auto_path {$work/tcl}
 package require becktile
-addpath {$root/cells}
+addpath {$work/cells}
 becktile::cc_array cc_ref {1 2 4 8 16}
 cellname property cc_ref generated_by {tests/cases/make_cc_reference.sh, tiler at $commit}
 save cc_ref

@@ -41,8 +41,9 @@ addpath [file join $env(BECKTILE) cells]
 
 # common-centroid array of four bits, 8 4 2 1 units
 set array [becktile::cc_array my_dac {8 4 2 1} -nets {d3 d2 d1 d0}]
+lassign [dict get $array pitch] pitch_x pitch_y
 puts "my_dac: [dict get $array rows] x [dict get $array cols] units,\
-    pitch [dict get $array pitch] um, [dict get $array tracks] tracks"
+    pitch $pitch_x um by $pitch_y um, [dict get $array tracks] tracks"
 save my_dac
 load my_dac_exit
 save my_dac_exit
@@ -62,7 +63,7 @@ quit -noprompt
 It prints the lines below.
 
 ```text
-my_dac: 4 x 4 units, pitch 7.88 um, 2 tracks
+my_dac: 4 x 4 units, pitch 5.88 um by 5.88 um, 2 tracks
 my_ring: outer box -0.6 -0.6 10.6 6.6 um
 error: becktile::cc_array: 2 net names for 4 weights
 ```
@@ -72,7 +73,7 @@ its input is wrong. The calls are listed below.
 
 | call | returns | errors |
 |---|---|---|
-| `becktile::cc_array NAME WEIGHTS ?-nets NETS? ?-unit CELL? ?-dummy CELL?` | a dict of `rows`, `cols` (units, without the dummy ring), `pitch` (um), `placement` ({row col bit} per unit) and `tracks` (most bottom-plate tracks on one side of a row). Cell NAME holds the array, with pins for each net of NETS (b0, b1 ... by default), `top` and `VSS`, and cell NAME_exit holds the exit of the top net | a weight that is not a positive integer, an unknown option, a net count other than the weight count, a repeated net name, `top` or `VSS` as a net name, a cell NAME that already holds instances, no grid up to 64 x 64 that keeps every bit's centroid within one pitch of the centre (naming the bit and its distance), more tracks in a row than clear the stub necks |
+| `becktile::cc_array NAME WEIGHTS ?-nets NETS? ?-unit CELL? ?-dummy CELL?` | a dict of `rows`, `cols` (units, without the dummy ring), `pitch` ({x y} in um), `placement` ({row col bit} per unit) and `tracks` (most bottom-plate tracks on one side of a row). Cell NAME holds the array, with pins for each net of NETS (b0, b1 ... by default), `top` and `VSS`, and cell NAME_exit holds the exit of the top net | a weight that is not a positive integer, an unknown option, a net count other than the weight count, a repeated net name, `top` or `VSS` as a net name, a cell NAME that already holds instances, no grid up to 64 x 64 that keeps every bit's centroid within one pitch of the centre (naming the bit and its distance) |
 | `becktile::guard_ring NAME BOX TYPE` | the outer box {x1 y1 x2 y2} in um of the closed ring drawn in cell NAME around BOX {x1 y1 x2 y2}; an n-tap ring also gets n-well over that box | TYPE other than `ptap` or `ntap`, a box that is not four numbers or is empty, a cell NAME that already holds instances |
 | `becktile::grid WEIGHTS ?LIMIT?` | {rows cols}, the first shape that keeps every centroid within LIMIT pitches (1.0 by default) | as for cc_array's weights and grid |
 | `becktile::place WEIGHTS ROWS COLS` | the placement alone, {row col bit} per unit | bad weights or sizes, a grid too small |

@@ -27,7 +27,7 @@ was not repeated.
 ## 2 Capacitance of each bit to the top plate
 
 The figures below come from `signoff extract signoff/sar_core.toml cdac`
-followed by `python3 doc/cdac_study/bitcap.py build/extracted/cdac.spice` at
+followed by `python3 sizing/bitcap.py build/extracted/cdac.spice` at
 tt. The script sums the extracted wiring capacitors between each net and
 `top`, and an ngspice AC run that drives `top` with the other ports at 0 V
 gives each net's whole capacitance to `top` (MiM units and wiring). The two

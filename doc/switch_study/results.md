@@ -1,6 +1,6 @@
 # Switch study: figures
 
-Written by `doc/switch_study/study.py` from the runs in `doc/switch_study/run/`; do not edit. Each table names its deck.
+Written by `doc/switch_study/study.py` from the runs in `doc/switch_study/run/`; do not edit. Each table names its deck. The MiM unit is the drawn one at each corner's cap setting: 9.25 fF at tt_1v80_27c, 11.24 fF at ss_1v62_m40c, 11.24 fF at ss_1v62_125c, 7.52 fF at ff_1v98_125c.
 
 ## 1 Transmission-gate resistance against VIN (ron_CORNER.sp)
 
@@ -13,74 +13,82 @@ The VIN gate of one `bp_switch` is on (sample high), and `bot` is held 1 mV abov
 
 ## 2 Tracking error after a step from a rail (track_CORNER.sp)
 
-All sixteen switches with their groups at the corner's MiM unit, the reset and 5% top parasitic. Each case starts with every bottom plate at the rail and `top` at VCM, and is read after 19 us. The 64-unit column is `main6` less VIN; the sampled column is the charge on the top plate against the ideal one, as an input-referred error.
+All sixteen switches with their groups at the corner's MiM unit, the reset and 450 fF from `top` to VSS. Each case starts with every bottom plate at the rail and `top` at VCM, and is read after 19 us. The 64-unit column is `main6` less VIN; the sampled column is the charge on the top plate against the ideal one, as an input-referred error. The last column is how far `top` went beyond VDD or below VSS during the step.
 
-| corner | VIN | from | 64-unit group (LSB) | sampled (LSB) |
-|---|---|---|---|---|
-| ss_1v62_m40c | 0.80 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c | 0.80 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c | 0.85 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c | 0.85 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c | 0.90 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c | 0.90 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c | 0.95 V | 0.00 V | -0.0115 | +0.0074 |
-| ss_1v62_m40c | 0.95 V | 1.62 V | +0.0019 | -0.0013 |
-| ss_1v62_m40c | 0.96 V | 0.00 V | -0.0144 | +0.0093 |
-| ss_1v62_m40c | 0.96 V | 1.62 V | +0.0013 | -0.0008 |
-| ss_1v62_m40c | 0.98 V | 0.00 V | -0.0052 | +0.0036 |
-| ss_1v62_m40c | 0.98 V | 1.62 V | +0.0002 | -0.0000 |
-| ss_1v62_m40c | 1.00 V | 0.00 V | -0.0003 | +0.0003 |
-| ss_1v62_m40c | 1.00 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c | 1.02 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c | 1.02 V | 1.62 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 0.80 V | 0.00 V | +0.0000 | +0.0000 |
-| tt_1v80_27c | 0.80 V | 1.80 V | +0.0000 | +0.0000 |
-| tt_1v80_27c | 0.85 V | 0.00 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 0.85 V | 1.80 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 0.90 V | 0.00 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 0.90 V | 1.80 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 0.95 V | 0.00 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 0.95 V | 1.80 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 0.96 V | 0.00 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 0.96 V | 1.80 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 0.98 V | 0.00 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 0.98 V | 1.80 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 1.00 V | 0.00 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 1.00 V | 1.80 V | +0.0000 | -0.0000 |
-| tt_1v80_27c | 1.02 V | 0.00 V | +0.0000 | +0.0000 |
-| tt_1v80_27c | 1.02 V | 1.80 V | +0.0000 | +0.0000 |
-| ss_1v98_m40c | 0.80 V | 0.00 V | +0.0000 | +0.0000 |
-| ss_1v98_m40c | 0.80 V | 1.98 V | +0.0000 | +0.0000 |
-| ss_1v98_m40c | 0.85 V | 0.00 V | +0.0000 | +0.0000 |
-| ss_1v98_m40c | 0.85 V | 1.98 V | +0.0000 | +0.0000 |
-| ss_1v98_m40c | 0.90 V | 0.00 V | +0.0000 | +0.0000 |
-| ss_1v98_m40c | 0.90 V | 1.98 V | +0.0000 | +0.0000 |
-| ss_1v98_m40c | 0.95 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v98_m40c | 0.95 V | 1.98 V | +0.0000 | -0.0000 |
-| ss_1v98_m40c | 0.96 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v98_m40c | 0.96 V | 1.98 V | +0.0000 | -0.0000 |
-| ss_1v98_m40c | 0.98 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v98_m40c | 0.98 V | 1.98 V | +0.0000 | -0.0000 |
-| ss_1v98_m40c | 1.00 V | 0.00 V | +0.0000 | +0.0000 |
-| ss_1v98_m40c | 1.00 V | 1.98 V | +0.0000 | +0.0000 |
-| ss_1v98_m40c | 1.02 V | 0.00 V | +0.0000 | +0.0000 |
-| ss_1v98_m40c | 1.02 V | 1.98 V | +0.0000 | +0.0000 |
-| ss_1v62_m40c_caplow | 0.80 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 0.80 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 0.85 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 0.85 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 0.90 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 0.90 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 0.95 V | 0.00 V | -0.0003 | +0.0003 |
-| ss_1v62_m40c_caplow | 0.95 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 0.96 V | 0.00 V | -0.0005 | +0.0003 |
-| ss_1v62_m40c_caplow | 0.96 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 0.98 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 0.98 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 1.00 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 1.00 V | 1.62 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 1.02 V | 0.00 V | +0.0000 | -0.0000 |
-| ss_1v62_m40c_caplow | 1.02 V | 1.62 V | +0.0000 | -0.0000 |
+| corner | VIN | from | 64-unit group (LSB) | sampled (LSB) | top beyond a rail |
+|---|---|---|---|---|---|
+| ss_1v62_m40c | 0.80 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.80 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.85 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.85 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.90 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.90 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.95 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.95 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.96 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.96 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.98 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 0.98 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 1.00 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 1.00 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 1.02 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 1.02 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c | 1.62 V | 0.00 V | +0.0000 | +0.0000 | 562 mV |
+| ss_1v62_m40c | 0.00 V | 1.62 V | +0.0000 | +0.0000 | 507 mV |
+| tt_1v80_27c | 0.80 V | 0.00 V | +0.0000 | +0.0000 | 0 mV |
+| tt_1v80_27c | 0.80 V | 1.80 V | +0.0000 | +0.0000 | 0 mV |
+| tt_1v80_27c | 0.85 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 0.85 V | 1.80 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 0.90 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 0.90 V | 1.80 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 0.95 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 0.95 V | 1.80 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 0.96 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 0.96 V | 1.80 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 0.98 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 0.98 V | 1.80 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 1.00 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 1.00 V | 1.80 V | +0.0000 | -0.0000 | 0 mV |
+| tt_1v80_27c | 1.02 V | 0.00 V | +0.0000 | +0.0000 | 0 mV |
+| tt_1v80_27c | 1.02 V | 1.80 V | +0.0000 | +0.0000 | 0 mV |
+| tt_1v80_27c | 1.80 V | 0.00 V | +0.0000 | +0.0000 | 577 mV |
+| tt_1v80_27c | 0.00 V | 1.80 V | +0.0000 | +0.0000 | 514 mV |
+| ss_1v98_m40c | 0.80 V | 0.00 V | +0.0000 | +0.0000 | 0 mV |
+| ss_1v98_m40c | 0.80 V | 1.98 V | +0.0000 | +0.0000 | 0 mV |
+| ss_1v98_m40c | 0.85 V | 0.00 V | +0.0000 | +0.0000 | 0 mV |
+| ss_1v98_m40c | 0.85 V | 1.98 V | +0.0000 | +0.0000 | 0 mV |
+| ss_1v98_m40c | 0.90 V | 0.00 V | +0.0000 | +0.0000 | 0 mV |
+| ss_1v98_m40c | 0.90 V | 1.98 V | +0.0000 | +0.0000 | 0 mV |
+| ss_1v98_m40c | 0.95 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v98_m40c | 0.95 V | 1.98 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v98_m40c | 0.96 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v98_m40c | 0.96 V | 1.98 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v98_m40c | 0.98 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v98_m40c | 0.98 V | 1.98 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v98_m40c | 1.00 V | 0.00 V | +0.0000 | +0.0000 | 0 mV |
+| ss_1v98_m40c | 1.00 V | 1.98 V | +0.0000 | +0.0000 | 0 mV |
+| ss_1v98_m40c | 1.02 V | 0.00 V | +0.0000 | +0.0000 | 0 mV |
+| ss_1v98_m40c | 1.02 V | 1.98 V | +0.0000 | +0.0000 | 0 mV |
+| ss_1v98_m40c | 1.98 V | 0.00 V | +0.0000 | +0.0000 | 661 mV |
+| ss_1v98_m40c | 0.00 V | 1.98 V | +0.0000 | +0.0000 | 597 mV |
+| ss_1v62_m40c_caplow | 0.80 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.80 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.85 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.85 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.90 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.90 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.95 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.95 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.96 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.96 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.98 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 0.98 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 1.00 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 1.00 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 1.02 V | 0.00 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 1.02 V | 1.62 V | +0.0000 | -0.0000 | 0 mV |
+| ss_1v62_m40c_caplow | 1.62 V | 0.00 V | +0.0000 | +0.0000 | 477 mV |
+| ss_1v62_m40c_caplow | 0.00 V | 1.62 V | -0.0000 | +0.0000 | 405 mV |
 
 ## 3 Settling (settle_CORNER_VIN.dat)
 
@@ -88,14 +96,14 @@ Lumped array. SAMPLE falls at 2 us onto the MSB test word (the MSB test step). A
 
 | corner | VIN | MSB test step | first transition |
 |---|---|---|---|
-| tt_1v80_27c | 0.00 V | 34.4 ns | 13.3 ns |
-| tt_1v80_27c | 1.80 V | 32.6 ns | 34.2 ns |
-| ss_1v62_m40c | 0.00 V | 57.6 ns | 20.1 ns |
-| ss_1v62_m40c | 1.62 V | 53.5 ns | 63.2 ns |
-| ss_1v62_125c | 0.00 V | 50.3 ns | 12.7 ns |
-| ss_1v62_125c | 1.62 V | 48.6 ns | 53.1 ns |
-| ff_1v98_125c | 0.00 V | 24.7 ns | 8.8 ns |
-| ff_1v98_125c | 1.98 V | 22.4 ns | 22.9 ns |
+| tt_1v80_27c | 0.00 V | 11.1 ns | 4.1 ns |
+| tt_1v80_27c | 1.80 V | 9.3 ns | 10.4 ns |
+| ss_1v62_m40c | 0.00 V | 19.0 ns | 6.2 ns |
+| ss_1v62_m40c | 1.62 V | 15.6 ns | 18.6 ns |
+| ss_1v62_125c | 0.00 V | 16.5 ns | 4.7 ns |
+| ss_1v62_125c | 1.62 V | 14.3 ns | 16.0 ns |
+| ff_1v98_125c | 0.00 V | 7.8 ns | 2.4 ns |
+| ff_1v98_125c | 1.98 V | 6.9 ns | 7.3 ns |
 
 ## 4 Leakage in the held states (leak_CORNER.sp)
 
@@ -131,22 +139,22 @@ MSB test word held, `top` floating for 80 us from the rail that charge leaves it
 | corner | case | change of top | LSB |
 |---|---|---|---|
 | tt_1v80_27c | VIN = 0, top at VDD | +0.000 mV | +0.0000 |
-| tt_1v80_27c | VIN = VDD, top at 0 | +0.002 mV | +0.0004 |
+| tt_1v80_27c | VIN = VDD, top at 0 | +0.007 mV | +0.0011 |
 | ss_1v62_m40c | VIN = 0, top at VDD | +0.000 mV | +0.0000 |
-| ss_1v62_m40c | VIN = VDD, top at 0 | +0.000 mV | +0.0001 |
+| ss_1v62_m40c | VIN = VDD, top at 0 | +0.001 mV | +0.0002 |
 | ss_1v62_125c | VIN = 0, top at VDD | +0.000 mV | +0.0000 |
-| ss_1v62_125c | VIN = VDD, top at 0 | +0.131 mV | +0.0218 |
-| ff_1v98_125c | VIN = 0, top at VDD | +0.000 mV | +0.0000 |
-| ff_1v98_125c | VIN = VDD, top at 0 | +0.388 mV | +0.0527 |
+| ss_1v62_125c | VIN = VDD, top at 0 | +0.375 mV | +0.0685 |
+| ff_1v98_125c | VIN = 0, top at VDD | -0.010 mV | -0.0016 |
+| ff_1v98_125c | VIN = VDD, top at 0 | +1.018 mV | +0.1624 |
 | ff_1v62_125c | VIN = 0, top at VDD | +0.000 mV | +0.0000 |
-| ff_1v62_125c | VIN = VDD, top at 0 | +0.384 mV | +0.0637 |
+| ff_1v62_125c | VIN = VDD, top at 0 | +1.056 mV | +0.2058 |
 
 ## 6 Charge injected into top when SAMPLE_TOP falls (inject_CORNER_RESET.sp)
 
 | corner | reset | change of top | LSB |
 |---|---|---|---|
-| tt_1v80_27c | with dummies | -0.006 mV | -0.0009 |
-| tt_1v80_27c | without dummies | -0.550 mV | -0.0821 |
+| tt_1v80_27c | with dummies | -0.019 mV | -0.0032 |
+| tt_1v80_27c | without dummies | -1.807 mV | -0.3059 |
 
 ## 7 VREF and VSS devices on a control edge (overlap_CORNER.sp)
 
@@ -154,21 +162,21 @@ One switch on a 64-unit group. Charge through the VSS device in the 200 ns after
 
 | corner | VSS device, ctl rising | VREF device, ctl falling | moved by VREF |
 |---|---|---|---|
-| tt_1v80_27c | 0.019 fC | 0.0152 fC | 4 pC |
-| ss_1v62_m40c | 0.0192 fC | 0.00776 fC | 4.2 pC |
-| ss_1v62_125c | 0.0118 fC | 0.00901 fC | 4.2 pC |
-| ff_1v98_125c | 0.0619 fC | 0.039 fC | 3.74 pC |
+| tt_1v80_27c | 0.0629 fC | 0.0518 fC | 1.1 pC |
+| ss_1v62_m40c | 0.0593 fC | 0.027 fC | 1.2 pC |
+| ss_1v62_125c | 0.0366 fC | 0.0311 fC | 1.2 pC |
+| ff_1v98_125c | 0.124 fC | 0.131 fC | 988 fC |
 
 ## 8 Hand checks
 
 | figure | run | by hand | ratio |
 |---|---|---|---|
-| charge moved by the VREF device, tt_1v80_27c (overlap) | 4 pC | 64 Cu VREF = 3.97 pC | 1.008 |
-| charge moved by the VREF device, ss_1v62_m40c (overlap) | 4.2 pC | 64 Cu VREF = 4.17 pC | 1.007 |
-| charge moved by the VREF device, ss_1v62_125c (overlap) | 4.2 pC | 64 Cu VREF = 4.17 pC | 1.007 |
-| charge moved by the VREF device, ff_1v98_125c (overlap) | 3.74 pC | 64 Cu VREF = 3.71 pC | 1.009 |
-| droop with VIN = VDD, tt_1v80_27c (droop, leak) | +0.002 mV | I t / C = 292 fA x 80 us / 9.26 pF = +0.003 mV | 0.932 |
-| droop with VIN = VDD, ss_1v62_m40c (droop, leak) | +0.000 mV | I t / C = 59.6 fA x 80 us / 10.80 pF = +0.000 mV | 0.929 |
-| droop with VIN = VDD, ss_1v62_125c (droop, leak) | +0.131 mV | I t / C = 18.8 pA x 80 us / 10.80 pF = +0.139 mV | 0.944 |
-| droop with VIN = VDD, ff_1v98_125c (droop, leak) | +0.388 mV | I t / C = 42.4 pA x 80 us / 7.87 pF = +0.431 mV | 0.901 |
-| droop with VIN = VDD, ff_1v62_125c (droop, leak) | +0.384 mV | I t / C = 41 pA x 80 us / 7.87 pF = +0.417 mV | 0.920 |
+| charge moved by the VREF device, tt_1v80_27c (overlap) | 1.1 pC | 64 Cu VREF = 1.07 pC | 1.031 |
+| charge moved by the VREF device, ss_1v62_m40c (overlap) | 1.2 pC | 64 Cu VREF = 1.17 pC | 1.026 |
+| charge moved by the VREF device, ss_1v62_125c (overlap) | 1.2 pC | 64 Cu VREF = 1.17 pC | 1.026 |
+| charge moved by the VREF device, ff_1v98_125c (overlap) | 988 fC | 64 Cu VREF = 953 fC | 1.037 |
+| droop with VIN = VDD, tt_1v80_27c (droop, leak) | +0.007 mV | I t / C = 292 fA x 80 us / 2.82 pF = +0.008 mV | 0.802 |
+| droop with VIN = VDD, ss_1v62_m40c (droop, leak) | +0.001 mV | I t / C = 59.6 fA x 80 us / 3.33 pF = +0.001 mV | 0.838 |
+| droop with VIN = VDD, ss_1v62_125c (droop, leak) | +0.375 mV | I t / C = 18.8 pA x 80 us / 3.33 pF = +0.451 mV | 0.832 |
+| droop with VIN = VDD, ff_1v98_125c (droop, leak) | +1.018 mV | I t / C = 42.4 pA x 80 us / 2.37 pF = +1.427 mV | 0.713 |
+| droop with VIN = VDD, ff_1v62_125c (droop, leak) | +1.056 mV | I t / C = 41 pA x 80 us / 2.37 pF = +1.382 mV | 0.764 |
