@@ -1,1007 +1,1003 @@
 magic
 tech sky130A
 << checkpaint >>
-rect 5644 7014 6984 7144
-rect -830 5536 7054 7014
-rect -1150 4836 7374 5536
-rect -1230 -1074 7374 4836
+rect 4044 5610 5384 5740
+rect -830 4316 5454 5610
+rect -1150 3612 5774 4316
+rect -1230 -1074 5774 3612
 rect -1230 -1076 150 -1074
-rect 5994 -1076 7374 -1074
+rect 4394 -1076 5774 -1074
 rect -1230 -1120 70 -1076
-rect 6074 -1120 7374 -1076
+rect 4474 -1120 5774 -1076
 << metal1 >>
-rect 840 4943 866 4946
-rect 840 4851 866 4917
-rect 4780 4943 4806 4946
-rect 840 4822 866 4825
-rect 1628 4899 1654 4902
-rect 1628 4851 1654 4873
-rect 1628 4822 1654 4825
-rect 2416 4899 2442 4902
-rect 2416 4851 2442 4873
-rect 2416 4822 2442 4825
-rect 3204 4899 3230 4902
-rect 3204 4851 3230 4873
-rect 3204 4822 3230 4825
-rect 3992 4899 4018 4902
-rect 3992 4851 4018 4873
-rect 3992 4822 4018 4825
-rect 4780 4851 4806 4917
-rect 4780 4822 4806 4825
-rect 840 4199 866 4202
-rect 840 4063 866 4173
-rect 840 4034 866 4037
-rect 1628 4155 1654 4158
-rect 1628 4063 1654 4129
-rect 3992 4155 4018 4158
-rect 1628 4034 1654 4037
-rect 2416 4111 2442 4114
-rect 2416 4063 2442 4085
-rect 2416 4034 2442 4037
-rect 3204 4111 3230 4114
-rect 3204 4063 3230 4085
-rect 3204 4034 3230 4037
-rect 3992 4063 4018 4129
-rect 3992 4034 4018 4037
-rect 4780 4155 4806 4158
-rect 4780 4063 4806 4129
-rect 4780 4034 4806 4037
-rect 3204 3411 3230 3414
-rect 1628 3367 1654 3370
-rect 840 3323 866 3326
-rect 840 3275 866 3297
-rect 840 3246 866 3249
-rect 1628 3275 1654 3341
-rect 1628 3246 1654 3249
-rect 2416 3367 2442 3370
-rect 2416 3275 2442 3341
-rect 2416 3246 2442 3249
-rect 3204 3275 3230 3385
-rect 4780 3367 4806 3370
-rect 3204 3246 3230 3249
-rect 3992 3323 4018 3326
-rect 3992 3275 4018 3297
-rect 3992 3246 4018 3249
-rect 4780 3275 4806 3341
-rect 4780 3246 4806 3249
-rect 840 2623 866 2626
-rect 840 2487 866 2597
-rect 840 2458 866 2461
-rect 1628 2579 1654 2582
-rect 1628 2487 1654 2553
-rect 3204 2579 3230 2582
-rect 1628 2458 1654 2461
-rect 2416 2535 2442 2538
-rect 2416 2487 2442 2509
-rect 2416 2458 2442 2461
-rect 3204 2487 3230 2553
-rect 3204 2458 3230 2461
-rect 3992 2579 4018 2582
-rect 3992 2487 4018 2553
-rect 3992 2458 4018 2461
-rect 4780 2535 4806 2538
-rect 4780 2487 4806 2509
-rect 4780 2458 4806 2461
-rect 4780 1835 4806 1838
-rect 840 1791 866 1794
-rect 840 1699 866 1765
-rect 840 1670 866 1673
-rect 1628 1791 1654 1794
-rect 1628 1699 1654 1765
-rect 3992 1791 4018 1794
-rect 1628 1670 1654 1673
-rect 2416 1747 2442 1750
-rect 2416 1699 2442 1721
-rect 2416 1670 2442 1673
-rect 3204 1747 3230 1750
-rect 3204 1699 3230 1721
-rect 3204 1670 3230 1673
-rect 3992 1699 4018 1765
-rect 3992 1670 4018 1673
-rect 4780 1699 4806 1809
-rect 4780 1670 4806 1673
-rect 840 1003 866 1006
-rect 840 911 866 977
-rect 4780 1003 4806 1006
-rect 840 882 866 885
-rect 1628 959 1654 962
-rect 1628 911 1654 933
-rect 1628 882 1654 885
-rect 2416 959 2442 962
-rect 2416 911 2442 933
-rect 2416 882 2442 885
-rect 3204 959 3230 962
-rect 3204 911 3230 933
-rect 3204 882 3230 885
-rect 3992 959 4018 962
-rect 3992 911 4018 933
-rect 3992 882 4018 885
-rect 4780 911 4806 977
-rect 4780 882 4806 885
+rect 640 3819 666 3822
+rect 640 3635 666 3793
+rect 1228 3819 1254 3822
+rect 1228 3679 1254 3793
+rect 1228 3650 1254 3653
+rect 1816 3819 1842 3822
+rect 1816 3679 1842 3793
+rect 1816 3650 1842 3653
+rect 2404 3819 2430 3822
+rect 2404 3679 2430 3793
+rect 2404 3650 2430 3653
+rect 2992 3819 3018 3822
+rect 2992 3679 3018 3793
+rect 2992 3650 3018 3653
+rect 3580 3819 3606 3822
+rect 640 3606 666 3609
+rect 3580 3635 3606 3793
+rect 3580 3606 3606 3609
+rect 640 3203 666 3206
+rect 640 2975 666 3177
+rect 1228 3203 1254 3206
+rect 1228 3019 1254 3177
+rect 1816 3203 1842 3206
+rect 1816 3063 1842 3177
+rect 1816 3034 1842 3037
+rect 2404 3203 2430 3206
+rect 2404 3063 2430 3177
+rect 2404 3034 2430 3037
+rect 2992 3203 3018 3206
+rect 1228 2990 1254 2993
+rect 2992 3019 3018 3177
+rect 2992 2990 3018 2993
+rect 3580 3203 3606 3206
+rect 3580 3019 3606 3177
+rect 3580 2990 3606 2993
+rect 640 2946 666 2949
+rect 640 2587 666 2590
+rect 640 2447 666 2561
+rect 640 2418 666 2421
+rect 1228 2587 1254 2590
+rect 1228 2403 1254 2561
+rect 1228 2374 1254 2377
+rect 1816 2587 1842 2590
+rect 1816 2403 1842 2561
+rect 1816 2374 1842 2377
+rect 2404 2587 2430 2590
+rect 2404 2359 2430 2561
+rect 2992 2587 3018 2590
+rect 2992 2447 3018 2561
+rect 2992 2418 3018 2421
+rect 3580 2587 3606 2590
+rect 3580 2403 3606 2561
+rect 3580 2374 3606 2377
+rect 2404 2330 2430 2333
+rect 640 1971 666 1974
+rect 640 1743 666 1945
+rect 1228 1971 1254 1974
+rect 1228 1787 1254 1945
+rect 1816 1971 1842 1974
+rect 1816 1831 1842 1945
+rect 1816 1802 1842 1805
+rect 2404 1971 2430 1974
+rect 1228 1758 1254 1761
+rect 2404 1787 2430 1945
+rect 2404 1758 2430 1761
+rect 2992 1971 3018 1974
+rect 2992 1787 3018 1945
+rect 3580 1971 3606 1974
+rect 3580 1831 3606 1945
+rect 3580 1802 3606 1805
+rect 2992 1758 3018 1761
+rect 640 1714 666 1717
+rect 640 1355 666 1358
+rect 640 1171 666 1329
+rect 640 1142 666 1145
+rect 1228 1355 1254 1358
+rect 1228 1171 1254 1329
+rect 1816 1355 1842 1358
+rect 1816 1215 1842 1329
+rect 1816 1186 1842 1189
+rect 2404 1355 2430 1358
+rect 2404 1215 2430 1329
+rect 2404 1186 2430 1189
+rect 2992 1355 3018 1358
+rect 1228 1142 1254 1145
+rect 2992 1171 3018 1329
+rect 2992 1142 3018 1145
+rect 3580 1355 3606 1358
+rect 3580 1127 3606 1329
+rect 3580 1098 3606 1101
+rect 640 739 666 742
+rect 640 555 666 713
+rect 1228 739 1254 742
+rect 1228 599 1254 713
+rect 1228 570 1254 573
+rect 1816 739 1842 742
+rect 1816 599 1842 713
+rect 1816 570 1842 573
+rect 2404 739 2430 742
+rect 2404 599 2430 713
+rect 2404 570 2430 573
+rect 2992 739 3018 742
+rect 2992 599 3018 713
+rect 2992 570 3018 573
+rect 3580 739 3606 742
+rect 640 526 666 529
+rect 3580 555 3606 713
+rect 3580 526 3606 529
 << via1 >>
-rect 840 4917 866 4943
-rect 4780 4917 4806 4943
-rect 840 4825 866 4851
-rect 1628 4873 1654 4899
-rect 1628 4825 1654 4851
-rect 2416 4873 2442 4899
-rect 2416 4825 2442 4851
-rect 3204 4873 3230 4899
-rect 3204 4825 3230 4851
-rect 3992 4873 4018 4899
-rect 3992 4825 4018 4851
-rect 4780 4825 4806 4851
-rect 840 4173 866 4199
-rect 840 4037 866 4063
-rect 1628 4129 1654 4155
-rect 3992 4129 4018 4155
-rect 1628 4037 1654 4063
-rect 2416 4085 2442 4111
-rect 2416 4037 2442 4063
-rect 3204 4085 3230 4111
-rect 3204 4037 3230 4063
-rect 3992 4037 4018 4063
-rect 4780 4129 4806 4155
-rect 4780 4037 4806 4063
-rect 3204 3385 3230 3411
-rect 1628 3341 1654 3367
-rect 840 3297 866 3323
-rect 840 3249 866 3275
-rect 1628 3249 1654 3275
-rect 2416 3341 2442 3367
-rect 2416 3249 2442 3275
-rect 4780 3341 4806 3367
-rect 3204 3249 3230 3275
-rect 3992 3297 4018 3323
-rect 3992 3249 4018 3275
-rect 4780 3249 4806 3275
-rect 840 2597 866 2623
-rect 840 2461 866 2487
-rect 1628 2553 1654 2579
-rect 3204 2553 3230 2579
-rect 1628 2461 1654 2487
-rect 2416 2509 2442 2535
-rect 2416 2461 2442 2487
-rect 3204 2461 3230 2487
-rect 3992 2553 4018 2579
-rect 3992 2461 4018 2487
-rect 4780 2509 4806 2535
-rect 4780 2461 4806 2487
-rect 4780 1809 4806 1835
-rect 840 1765 866 1791
-rect 840 1673 866 1699
-rect 1628 1765 1654 1791
-rect 3992 1765 4018 1791
-rect 1628 1673 1654 1699
-rect 2416 1721 2442 1747
-rect 2416 1673 2442 1699
-rect 3204 1721 3230 1747
-rect 3204 1673 3230 1699
-rect 3992 1673 4018 1699
-rect 4780 1673 4806 1699
-rect 840 977 866 1003
-rect 4780 977 4806 1003
-rect 840 885 866 911
-rect 1628 933 1654 959
-rect 1628 885 1654 911
-rect 2416 933 2442 959
-rect 2416 885 2442 911
-rect 3204 933 3230 959
-rect 3204 885 3230 911
-rect 3992 933 4018 959
-rect 3992 885 4018 911
-rect 4780 885 4806 911
+rect 640 3793 666 3819
+rect 1228 3793 1254 3819
+rect 1228 3653 1254 3679
+rect 1816 3793 1842 3819
+rect 1816 3653 1842 3679
+rect 2404 3793 2430 3819
+rect 2404 3653 2430 3679
+rect 2992 3793 3018 3819
+rect 2992 3653 3018 3679
+rect 3580 3793 3606 3819
+rect 640 3609 666 3635
+rect 3580 3609 3606 3635
+rect 640 3177 666 3203
+rect 1228 3177 1254 3203
+rect 1816 3177 1842 3203
+rect 1816 3037 1842 3063
+rect 2404 3177 2430 3203
+rect 2404 3037 2430 3063
+rect 2992 3177 3018 3203
+rect 1228 2993 1254 3019
+rect 2992 2993 3018 3019
+rect 3580 3177 3606 3203
+rect 3580 2993 3606 3019
+rect 640 2949 666 2975
+rect 640 2561 666 2587
+rect 640 2421 666 2447
+rect 1228 2561 1254 2587
+rect 1228 2377 1254 2403
+rect 1816 2561 1842 2587
+rect 1816 2377 1842 2403
+rect 2404 2561 2430 2587
+rect 2992 2561 3018 2587
+rect 2992 2421 3018 2447
+rect 3580 2561 3606 2587
+rect 3580 2377 3606 2403
+rect 2404 2333 2430 2359
+rect 640 1945 666 1971
+rect 1228 1945 1254 1971
+rect 1816 1945 1842 1971
+rect 1816 1805 1842 1831
+rect 2404 1945 2430 1971
+rect 1228 1761 1254 1787
+rect 2404 1761 2430 1787
+rect 2992 1945 3018 1971
+rect 3580 1945 3606 1971
+rect 3580 1805 3606 1831
+rect 2992 1761 3018 1787
+rect 640 1717 666 1743
+rect 640 1329 666 1355
+rect 640 1145 666 1171
+rect 1228 1329 1254 1355
+rect 1816 1329 1842 1355
+rect 1816 1189 1842 1215
+rect 2404 1329 2430 1355
+rect 2404 1189 2430 1215
+rect 2992 1329 3018 1355
+rect 1228 1145 1254 1171
+rect 2992 1145 3018 1171
+rect 3580 1329 3606 1355
+rect 3580 1101 3606 1127
+rect 640 713 666 739
+rect 1228 713 1254 739
+rect 1228 573 1254 599
+rect 1816 713 1842 739
+rect 1816 573 1842 599
+rect 2404 713 2430 739
+rect 2404 573 2430 599
+rect 2992 713 3018 739
+rect 2992 573 3018 599
+rect 3580 713 3606 739
+rect 640 529 666 555
+rect 3580 529 3606 555
 << metal2 >>
-rect -170 4916 -165 4944
-rect -135 4943 873 4944
-rect -135 4917 840 4943
-rect 866 4917 873 4943
-rect -135 4916 873 4917
-rect 4773 4943 6359 4944
-rect 4773 4917 4780 4943
-rect 4806 4917 6359 4943
-rect 4773 4916 6359 4917
-rect 6389 4916 6394 4944
-rect -520 4872 -515 4900
-rect -485 4899 2449 4900
-rect -485 4873 1628 4899
-rect 1654 4873 2416 4899
-rect 2442 4873 2449 4899
-rect -485 4872 2449 4873
-rect 3197 4899 6709 4900
-rect 3197 4873 3204 4899
-rect 3230 4873 3992 4899
-rect 4018 4873 6709 4899
-rect 3197 4872 6709 4873
-rect 6739 4872 6744 4900
-rect -600 4172 -595 4200
-rect -565 4199 873 4200
-rect -565 4173 840 4199
-rect 866 4173 873 4199
-rect -565 4172 873 4173
-rect -520 4128 -515 4156
-rect -485 4155 1661 4156
-rect -485 4129 1628 4155
-rect 1654 4129 1661 4155
-rect -485 4128 1661 4129
-rect 3985 4155 6709 4156
-rect 3985 4129 3992 4155
-rect 4018 4129 4780 4155
-rect 4806 4129 6709 4155
-rect 3985 4128 6709 4129
-rect 6739 4128 6744 4156
-rect -360 4084 -355 4112
-rect -325 4111 2449 4112
-rect -325 4085 2416 4111
-rect 2442 4085 2449 4111
-rect -325 4084 2449 4085
-rect 3197 4111 6549 4112
-rect 3197 4085 3204 4111
-rect 3230 4085 6549 4111
-rect 3197 4084 6549 4085
-rect 6579 4084 6584 4112
-rect 3197 3411 6359 3412
-rect 3197 3385 3204 3411
-rect 3230 3385 6359 3411
-rect 3197 3384 6359 3385
-rect 6389 3384 6394 3412
-rect -600 3340 -595 3368
-rect -565 3367 2449 3368
-rect -565 3341 1628 3367
-rect 1654 3341 2416 3367
-rect 2442 3341 2449 3367
-rect -565 3340 2449 3341
-rect 4773 3367 6709 3368
-rect 4773 3341 4780 3367
-rect 4806 3341 6709 3367
-rect 4773 3340 6709 3341
-rect 6739 3340 6744 3368
-rect -440 3296 -435 3324
-rect -405 3323 873 3324
-rect -405 3297 840 3323
-rect 866 3297 873 3323
-rect -405 3296 873 3297
-rect 3985 3323 6629 3324
-rect 3985 3297 3992 3323
-rect 4018 3297 6629 3323
-rect 3985 3296 6629 3297
-rect 6659 3296 6664 3324
-rect -600 2596 -595 2624
-rect -565 2623 873 2624
-rect -565 2597 840 2623
-rect 866 2597 873 2623
-rect -565 2596 873 2597
-rect -520 2552 -515 2580
-rect -485 2579 1661 2580
-rect -485 2553 1628 2579
-rect 1654 2553 1661 2579
-rect -485 2552 1661 2553
-rect 3197 2579 6709 2580
-rect 3197 2553 3204 2579
-rect 3230 2553 3992 2579
-rect 4018 2553 6709 2579
-rect 3197 2552 6709 2553
-rect 6739 2552 6744 2580
-rect -280 2508 -275 2536
-rect -245 2535 2449 2536
-rect -245 2509 2416 2535
-rect 2442 2509 2449 2535
-rect -245 2508 2449 2509
-rect 4773 2535 6549 2536
-rect 4773 2509 4780 2535
-rect 4806 2509 6549 2535
-rect 4773 2508 6549 2509
-rect 6579 2508 6584 2536
-rect 4773 1835 6709 1836
-rect 4773 1809 4780 1835
-rect 4806 1809 6709 1835
-rect 4773 1808 6709 1809
-rect 6739 1808 6744 1836
-rect -600 1764 -595 1792
-rect -565 1791 1661 1792
-rect -565 1765 840 1791
-rect 866 1765 1628 1791
-rect 1654 1765 1661 1791
-rect -565 1764 1661 1765
-rect 3985 1791 6629 1792
-rect 3985 1765 3992 1791
-rect 4018 1765 6629 1791
-rect 3985 1764 6629 1765
-rect 6659 1764 6664 1792
-rect -440 1720 -435 1748
-rect -405 1747 2449 1748
-rect -405 1721 2416 1747
-rect 2442 1721 2449 1747
-rect -405 1720 2449 1721
-rect 3197 1747 6469 1748
-rect 3197 1721 3204 1747
-rect 3230 1721 6469 1747
-rect 3197 1720 6469 1721
-rect 6499 1720 6504 1748
-rect -170 976 -165 1004
-rect -135 1003 873 1004
-rect -135 977 840 1003
-rect 866 977 873 1003
-rect -135 976 873 977
-rect 4773 1003 6359 1004
-rect 4773 977 4780 1003
-rect 4806 977 6359 1003
-rect 4773 976 6359 977
-rect 6389 976 6394 1004
-rect -600 932 -595 960
-rect -565 959 2449 960
-rect -565 933 1628 959
-rect 1654 933 2416 959
-rect 2442 933 2449 959
-rect -565 932 2449 933
-rect 3197 959 6629 960
-rect 3197 933 3204 959
-rect 3230 933 3992 959
-rect 4018 933 6629 959
-rect 3197 932 6629 933
-rect 6659 932 6664 960
+rect -520 3652 -515 3680
+rect -485 3679 1849 3680
+rect -485 3653 1228 3679
+rect 1254 3653 1816 3679
+rect 1842 3653 1849 3679
+rect -485 3652 1849 3653
+rect 2397 3679 5109 3680
+rect 2397 3653 2404 3679
+rect 2430 3653 2992 3679
+rect 3018 3653 5109 3679
+rect 2397 3652 5109 3653
+rect 5139 3652 5144 3680
+rect -170 3608 -165 3636
+rect -135 3635 673 3636
+rect -135 3609 640 3635
+rect 666 3609 673 3635
+rect -135 3608 673 3609
+rect 3573 3635 4759 3636
+rect 3573 3609 3580 3635
+rect 3606 3609 4759 3635
+rect 3573 3608 4759 3609
+rect 4789 3608 4794 3636
+rect -360 3036 -355 3064
+rect -325 3063 1849 3064
+rect -325 3037 1816 3063
+rect 1842 3037 1849 3063
+rect -325 3036 1849 3037
+rect 2397 3063 4949 3064
+rect 2397 3037 2404 3063
+rect 2430 3037 4949 3063
+rect 2397 3036 4949 3037
+rect 4979 3036 4984 3064
+rect -520 2992 -515 3020
+rect -485 3019 1261 3020
+rect -485 2993 1228 3019
+rect 1254 2993 1261 3019
+rect -485 2992 1261 2993
+rect 2985 3019 5109 3020
+rect 2985 2993 2992 3019
+rect 3018 2993 3580 3019
+rect 3606 2993 5109 3019
+rect 2985 2992 5109 2993
+rect 5139 2992 5144 3020
+rect -600 2948 -595 2976
+rect -565 2975 673 2976
+rect -565 2949 640 2975
+rect 666 2949 673 2975
+rect -565 2948 673 2949
+rect -440 2420 -435 2448
+rect -405 2447 673 2448
+rect -405 2421 640 2447
+rect 666 2421 673 2447
+rect -405 2420 673 2421
+rect 2985 2447 5029 2448
+rect 2985 2421 2992 2447
+rect 3018 2421 5029 2447
+rect 2985 2420 5029 2421
+rect 5059 2420 5064 2448
+rect -600 2376 -595 2404
+rect -565 2403 1849 2404
+rect -565 2377 1228 2403
+rect 1254 2377 1816 2403
+rect 1842 2377 1849 2403
+rect -565 2376 1849 2377
+rect 3573 2403 5109 2404
+rect 3573 2377 3580 2403
+rect 3606 2377 5109 2403
+rect 3573 2376 5109 2377
+rect 5139 2376 5144 2404
+rect 2397 2359 4759 2360
+rect 2397 2333 2404 2359
+rect 2430 2333 4759 2359
+rect 2397 2332 4759 2333
+rect 4789 2332 4794 2360
+rect -280 1804 -275 1832
+rect -245 1831 1849 1832
+rect -245 1805 1816 1831
+rect 1842 1805 1849 1831
+rect -245 1804 1849 1805
+rect 3573 1831 4949 1832
+rect 3573 1805 3580 1831
+rect 3606 1805 4949 1831
+rect 3573 1804 4949 1805
+rect 4979 1804 4984 1832
+rect -520 1760 -515 1788
+rect -485 1787 1261 1788
+rect -485 1761 1228 1787
+rect 1254 1761 1261 1787
+rect -485 1760 1261 1761
+rect 2397 1787 5109 1788
+rect 2397 1761 2404 1787
+rect 2430 1761 2992 1787
+rect 3018 1761 5109 1787
+rect 2397 1760 5109 1761
+rect 5139 1760 5144 1788
+rect -600 1716 -595 1744
+rect -565 1743 673 1744
+rect -565 1717 640 1743
+rect 666 1717 673 1743
+rect -565 1716 673 1717
+rect -440 1188 -435 1216
+rect -405 1215 1849 1216
+rect -405 1189 1816 1215
+rect 1842 1189 1849 1215
+rect -405 1188 1849 1189
+rect 2397 1215 4869 1216
+rect 2397 1189 2404 1215
+rect 2430 1189 4869 1215
+rect 2397 1188 4869 1189
+rect 4899 1188 4904 1216
+rect -600 1144 -595 1172
+rect -565 1171 1261 1172
+rect -565 1145 640 1171
+rect 666 1145 1228 1171
+rect 1254 1145 1261 1171
+rect -565 1144 1261 1145
+rect 2985 1171 5029 1172
+rect 2985 1145 2992 1171
+rect 3018 1145 5029 1171
+rect 2985 1144 5029 1145
+rect 5059 1144 5064 1172
+rect 3573 1127 5109 1128
+rect 3573 1101 3580 1127
+rect 3606 1101 5109 1127
+rect 3573 1100 5109 1101
+rect 5139 1100 5144 1128
+rect -600 572 -595 600
+rect -565 599 1849 600
+rect -565 573 1228 599
+rect 1254 573 1816 599
+rect 1842 573 1849 599
+rect -565 572 1849 573
+rect 2397 599 5029 600
+rect 2397 573 2404 599
+rect 2430 573 2992 599
+rect 3018 573 5029 599
+rect 2397 572 5029 573
+rect 5059 572 5064 600
+rect -170 528 -165 556
+rect -135 555 673 556
+rect -135 529 640 555
+rect 666 529 673 555
+rect -135 528 673 529
+rect 3573 555 4759 556
+rect 3573 529 3580 555
+rect 3606 529 4759 555
+rect 3573 528 4759 529
+rect 4789 528 4794 556
 rect -360 -312 -355 -284
-rect -325 -312 6469 -284
-rect 6499 -312 6504 -284
+rect -325 -312 4869 -284
+rect 4899 -312 4904 -284
 rect -440 -356 -435 -328
-rect -405 -356 6549 -328
-rect 6579 -356 6584 -328
+rect -405 -356 4949 -328
+rect 4979 -356 4984 -328
 rect -520 -400 -515 -372
-rect -485 -400 6629 -372
-rect 6659 -400 6664 -372
+rect -485 -400 5029 -372
+rect 5059 -400 5064 -372
 rect -600 -444 -595 -416
-rect -565 -444 6709 -416
-rect 6739 -444 6744 -416
+rect -565 -444 5109 -416
+rect 5139 -444 5144 -416
 << via2 >>
-rect -165 4916 -135 4944
-rect 6359 4916 6389 4944
-rect -515 4872 -485 4900
-rect 6709 4872 6739 4900
-rect -595 4172 -565 4200
-rect -515 4128 -485 4156
-rect 6709 4128 6739 4156
-rect -355 4084 -325 4112
-rect 6549 4084 6579 4112
-rect 6359 3384 6389 3412
-rect -595 3340 -565 3368
-rect 6709 3340 6739 3368
-rect -435 3296 -405 3324
-rect 6629 3296 6659 3324
-rect -595 2596 -565 2624
-rect -515 2552 -485 2580
-rect 6709 2552 6739 2580
-rect -275 2508 -245 2536
-rect 6549 2508 6579 2536
-rect 6709 1808 6739 1836
-rect -595 1764 -565 1792
-rect 6629 1764 6659 1792
-rect -435 1720 -405 1748
-rect 6469 1720 6499 1748
-rect -165 976 -135 1004
-rect 6359 976 6389 1004
-rect -595 932 -565 960
-rect 6629 932 6659 960
+rect -515 3652 -485 3680
+rect 5109 3652 5139 3680
+rect -165 3608 -135 3636
+rect 4759 3608 4789 3636
+rect -355 3036 -325 3064
+rect 4949 3036 4979 3064
+rect -515 2992 -485 3020
+rect 5109 2992 5139 3020
+rect -595 2948 -565 2976
+rect -435 2420 -405 2448
+rect 5029 2420 5059 2448
+rect -595 2376 -565 2404
+rect 5109 2376 5139 2404
+rect 4759 2332 4789 2360
+rect -275 1804 -245 1832
+rect 4949 1804 4979 1832
+rect -515 1760 -485 1788
+rect 5109 1760 5139 1788
+rect -595 1716 -565 1744
+rect -435 1188 -405 1216
+rect 4869 1188 4899 1216
+rect -595 1144 -565 1172
+rect 5029 1144 5059 1172
+rect 5109 1100 5139 1128
+rect -595 572 -565 600
+rect 5029 572 5059 600
+rect -165 528 -135 556
+rect 4759 528 4789 556
 rect -355 -312 -325 -284
-rect 6469 -312 6499 -284
+rect 4869 -312 4899 -284
 rect -435 -356 -405 -328
-rect 6549 -356 6579 -328
+rect 4949 -356 4979 -328
 rect -515 -400 -485 -372
-rect 6629 -400 6659 -372
+rect 5029 -400 5059 -372
 rect -595 -444 -565 -416
-rect 6709 -444 6739 -416
+rect 5109 -444 5139 -416
 << metal3 >>
-rect 6274 6424 6354 6514
-rect -200 6227 6424 6384
-rect -200 6191 316 6227
-rect 352 6191 1104 6227
-rect 1140 6191 1892 6227
-rect 1928 6191 2680 6227
-rect 2716 6191 3468 6227
-rect 3504 6191 4256 6227
-rect 4292 6191 5044 6227
-rect 5080 6191 5832 6227
-rect 5868 6191 6424 6227
-rect -200 6184 6424 6191
-rect -200 5516 0 6184
-rect 6184 5516 6424 6184
-rect -200 5396 6424 5516
-rect -200 5080 0 5396
-rect -200 5044 -43 5080
-rect -7 5044 0 5080
-rect -200 4944 0 5044
-rect -200 4916 -165 4944
-rect -135 4916 0 4944
-rect -520 4900 -480 4906
-rect -520 4872 -515 4900
-rect -485 4872 -480 4900
-rect -600 4200 -560 4206
-rect -600 4172 -595 4200
-rect -565 4172 -560 4200
-rect -600 3368 -560 4172
-rect -600 3340 -595 3368
-rect -565 3340 -560 3368
-rect -600 2624 -560 3340
-rect -600 2596 -595 2624
-rect -565 2596 -560 2624
-rect -600 1792 -560 2596
-rect -600 1764 -595 1792
-rect -565 1764 -560 1792
-rect -600 960 -560 1764
-rect -600 932 -595 960
-rect -565 932 -560 960
-rect -600 -416 -560 932
+rect 4674 5020 4754 5110
+rect -200 4823 4824 4980
+rect -200 4787 216 4823
+rect 252 4787 804 4823
+rect 840 4787 1392 4823
+rect 1428 4787 1980 4823
+rect 2016 4787 2568 4823
+rect 2604 4787 3156 4823
+rect 3192 4787 3744 4823
+rect 3780 4787 4332 4823
+rect 4368 4787 4824 4823
+rect -200 4780 4824 4787
+rect -200 4312 0 4780
+rect 4584 4312 4824 4780
+rect -200 4164 4824 4312
+rect -200 3948 0 4164
+rect -200 3912 -43 3948
+rect -7 3912 0 3948
+rect -200 3696 0 3912
+rect 4584 3948 4824 4164
+rect 4584 3912 4591 3948
+rect 4627 3912 4824 3948
+rect 4584 3696 4824 3912
+rect -520 3680 -480 3686
+rect -520 3652 -515 3680
+rect -485 3652 -480 3680
+rect -520 3020 -480 3652
+rect -200 3636 4824 3696
+rect -200 3608 -165 3636
+rect -135 3608 4759 3636
+rect 4789 3608 4824 3636
+rect -200 3548 4824 3608
+rect -200 3332 0 3548
+rect -200 3296 -43 3332
+rect -7 3296 0 3332
+rect -200 3080 0 3296
+rect 4584 3332 4824 3548
+rect 4584 3296 4591 3332
+rect 4627 3296 4824 3332
+rect 4584 3080 4824 3296
+rect -520 2992 -515 3020
+rect -485 2992 -480 3020
+rect -600 2976 -560 2982
+rect -600 2948 -595 2976
+rect -565 2948 -560 2976
+rect -600 2404 -560 2948
+rect -600 2376 -595 2404
+rect -565 2376 -560 2404
+rect -600 1744 -560 2376
+rect -600 1716 -595 1744
+rect -565 1716 -560 1744
+rect -600 1172 -560 1716
+rect -600 1144 -595 1172
+rect -565 1144 -560 1172
+rect -600 600 -560 1144
+rect -600 572 -595 600
+rect -565 572 -560 600
+rect -600 -416 -560 572
 rect -600 -444 -595 -416
 rect -565 -444 -560 -416
 rect -600 -490 -560 -444
-rect -520 4156 -480 4872
-rect -520 4128 -515 4156
-rect -485 4128 -480 4156
-rect -520 2580 -480 4128
-rect -200 4728 0 4916
-rect 6184 5080 6424 5396
-rect 6184 5044 6191 5080
-rect 6227 5044 6424 5080
-rect 6184 4944 6424 5044
-rect 6184 4916 6359 4944
-rect 6389 4916 6424 4944
-rect 6184 4728 6424 4916
-rect -200 4608 6424 4728
-rect -200 4292 0 4608
-rect -200 4256 -43 4292
-rect -7 4256 0 4292
-rect -360 4112 -320 4118
-rect -360 4084 -355 4112
-rect -325 4084 -320 4112
-rect -520 2552 -515 2580
-rect -485 2552 -480 2580
-rect -520 -372 -480 2552
+rect -520 1788 -480 2992
+rect -360 3064 -320 3070
+rect -360 3036 -355 3064
+rect -325 3036 -320 3064
+rect -520 1760 -515 1788
+rect -485 1760 -480 1788
+rect -520 -372 -480 1760
 rect -520 -400 -515 -372
 rect -485 -400 -480 -372
 rect -520 -446 -480 -400
-rect -440 3324 -400 3330
-rect -440 3296 -435 3324
-rect -405 3296 -400 3324
-rect -440 1748 -400 3296
-rect -440 1720 -435 1748
-rect -405 1720 -400 1748
-rect -440 -328 -400 1720
+rect -440 2448 -400 2454
+rect -440 2420 -435 2448
+rect -405 2420 -400 2448
+rect -440 1216 -400 2420
+rect -440 1188 -435 1216
+rect -405 1188 -400 1216
+rect -440 -328 -400 1188
 rect -440 -356 -435 -328
 rect -405 -356 -400 -328
 rect -440 -402 -400 -356
-rect -360 -284 -320 4084
-rect -200 3940 0 4256
-rect 6184 4292 6424 4608
-rect 6184 4256 6191 4292
-rect 6227 4256 6424 4292
-rect 6184 3940 6424 4256
-rect -200 3820 6424 3940
-rect -200 3504 0 3820
-rect -200 3468 -43 3504
-rect -7 3468 0 3504
-rect -200 3152 0 3468
-rect 6184 3504 6424 3820
-rect 6184 3468 6191 3504
-rect 6227 3468 6424 3504
-rect 6184 3412 6424 3468
-rect 6184 3384 6359 3412
-rect 6389 3384 6424 3412
-rect 6184 3152 6424 3384
-rect -200 3032 6424 3152
-rect -200 2716 0 3032
+rect -360 -284 -320 3036
+rect -200 2932 4824 3080
+rect -200 2716 0 2932
 rect -200 2680 -43 2716
 rect -7 2680 0 2716
+rect -200 2464 0 2680
+rect 4584 2716 4824 2932
+rect 4584 2680 4591 2716
+rect 4627 2680 4824 2716
+rect 4584 2464 4824 2680
+rect -200 2360 4824 2464
+rect -200 2332 4759 2360
+rect 4789 2332 4824 2360
+rect -200 2316 4824 2332
+rect -200 2100 0 2316
+rect -200 2064 -43 2100
+rect -7 2064 0 2100
+rect -200 1848 0 2064
+rect 4584 2100 4824 2316
+rect 4584 2064 4591 2100
+rect 4627 2064 4824 2100
+rect 4584 1848 4824 2064
 rect -360 -312 -355 -284
 rect -325 -312 -320 -284
 rect -360 -358 -320 -312
-rect -280 2536 -240 2542
-rect -280 2508 -275 2536
-rect -245 2508 -240 2536
-rect -280 -314 -240 2508
-rect -200 2364 0 2680
-rect 6184 2716 6424 3032
-rect 6184 2680 6191 2716
-rect 6227 2680 6424 2716
-rect 6184 2364 6424 2680
-rect -200 2244 6424 2364
-rect -200 1928 0 2244
-rect -200 1892 -43 1928
-rect -7 1892 0 1928
-rect -200 1576 0 1892
-rect 6184 1928 6424 2244
-rect 6184 1892 6191 1928
-rect 6227 1892 6424 1928
-rect 6184 1576 6424 1892
-rect -200 1456 6424 1576
-rect -200 1140 0 1456
-rect -200 1104 -43 1140
-rect -7 1104 0 1140
-rect -200 1004 0 1104
-rect -200 976 -165 1004
-rect -135 976 0 1004
-rect -200 788 0 976
-rect 6184 1140 6424 1456
-rect 6184 1104 6191 1140
-rect 6227 1104 6424 1140
-rect 6184 1004 6424 1104
-rect 6184 976 6359 1004
-rect 6389 976 6424 1004
-rect 6184 788 6424 976
-rect -200 668 6424 788
-rect -200 0 0 668
-rect 6184 0 6424 668
-rect -200 -7 6424 0
-rect -200 -43 316 -7
-rect 352 -43 1104 -7
-rect 1140 -43 1892 -7
-rect 1928 -43 2680 -7
-rect 2716 -43 3468 -7
-rect 3504 -43 4256 -7
-rect 4292 -43 5044 -7
-rect 5080 -43 5832 -7
-rect 5868 -43 6424 -7
-rect -200 -200 6424 -43
-rect 6464 1748 6504 4118
-rect 6464 1720 6469 1748
-rect 6499 1720 6504 1748
-rect 6464 -284 6504 1720
-rect 6464 -312 6469 -284
-rect 6499 -312 6504 -284
-rect 6464 -358 6504 -312
-rect 6544 4112 6584 4118
-rect 6544 4084 6549 4112
-rect 6579 4084 6584 4112
-rect 6544 2536 6584 4084
-rect 6544 2508 6549 2536
-rect 6579 2508 6584 2536
-rect 6544 -328 6584 2508
-rect 6544 -356 6549 -328
-rect 6579 -356 6584 -328
-rect 6544 -402 6584 -356
-rect 6624 3324 6664 4906
-rect 6624 3296 6629 3324
-rect 6659 3296 6664 3324
-rect 6624 1792 6664 3296
-rect 6624 1764 6629 1792
-rect 6659 1764 6664 1792
-rect 6624 960 6664 1764
-rect 6624 932 6629 960
-rect 6659 932 6664 960
-rect 6624 -372 6664 932
-rect 6624 -400 6629 -372
-rect 6659 -400 6664 -372
-rect 6624 -446 6664 -400
-rect 6704 4900 6744 4906
-rect 6704 4872 6709 4900
-rect 6739 4872 6744 4900
-rect 6704 4156 6744 4872
-rect 6704 4128 6709 4156
-rect 6739 4128 6744 4156
-rect 6704 3368 6744 4128
-rect 6704 3340 6709 3368
-rect 6739 3340 6744 3368
-rect 6704 2580 6744 3340
-rect 6704 2552 6709 2580
-rect 6739 2552 6744 2580
-rect 6704 1836 6744 2552
-rect 6704 1808 6709 1836
-rect 6739 1808 6744 1836
-rect 6704 -416 6744 1808
-rect 6704 -444 6709 -416
-rect 6739 -444 6744 -416
-rect 6704 -490 6744 -444
+rect -280 1832 -240 1838
+rect -280 1804 -275 1832
+rect -245 1804 -240 1832
+rect -280 -314 -240 1804
+rect -200 1700 4824 1848
+rect -200 1484 0 1700
+rect -200 1448 -43 1484
+rect -7 1448 0 1484
+rect -200 1232 0 1448
+rect 4584 1484 4824 1700
+rect 4584 1448 4591 1484
+rect 4627 1448 4824 1484
+rect 4584 1232 4824 1448
+rect -200 1084 4824 1232
+rect -200 868 0 1084
+rect -200 832 -43 868
+rect -7 832 0 868
+rect -200 616 0 832
+rect 4584 868 4824 1084
+rect 4584 832 4591 868
+rect 4627 832 4824 868
+rect 4584 616 4824 832
+rect -200 556 4824 616
+rect -200 528 -165 556
+rect -135 528 4759 556
+rect 4789 528 4824 556
+rect -200 468 4824 528
+rect -200 0 0 468
+rect 4584 0 4824 468
+rect -200 -7 4824 0
+rect -200 -43 216 -7
+rect 252 -43 804 -7
+rect 840 -43 1392 -7
+rect 1428 -43 1980 -7
+rect 2016 -43 2568 -7
+rect 2604 -43 3156 -7
+rect 3192 -43 3744 -7
+rect 3780 -43 4332 -7
+rect 4368 -43 4824 -7
+rect -200 -200 4824 -43
+rect 4864 1216 4904 3070
+rect 4864 1188 4869 1216
+rect 4899 1188 4904 1216
+rect 4864 -284 4904 1188
+rect 4864 -312 4869 -284
+rect 4899 -312 4904 -284
+rect 4864 -358 4904 -312
+rect 4944 3064 4984 3070
+rect 4944 3036 4949 3064
+rect 4979 3036 4984 3064
+rect 4944 1832 4984 3036
+rect 4944 1804 4949 1832
+rect 4979 1804 4984 1832
+rect 4944 -328 4984 1804
+rect 4944 -356 4949 -328
+rect 4979 -356 4984 -328
+rect 4944 -402 4984 -356
+rect 5024 2448 5064 3686
+rect 5024 2420 5029 2448
+rect 5059 2420 5064 2448
+rect 5024 1172 5064 2420
+rect 5024 1144 5029 1172
+rect 5059 1144 5064 1172
+rect 5024 600 5064 1144
+rect 5024 572 5029 600
+rect 5059 572 5064 600
+rect 5024 -372 5064 572
+rect 5024 -400 5029 -372
+rect 5059 -400 5064 -372
+rect 5024 -446 5064 -400
+rect 5104 3680 5144 3686
+rect 5104 3652 5109 3680
+rect 5139 3652 5144 3680
+rect 5104 3020 5144 3652
+rect 5104 2992 5109 3020
+rect 5139 2992 5144 3020
+rect 5104 2404 5144 2992
+rect 5104 2376 5109 2404
+rect 5139 2376 5144 2404
+rect 5104 1788 5144 2376
+rect 5104 1760 5109 1788
+rect 5139 1760 5144 1788
+rect 5104 1128 5144 1760
+rect 5104 1100 5109 1128
+rect 5139 1100 5144 1128
+rect 5104 -416 5144 1100
+rect 5104 -444 5109 -416
+rect 5139 -444 5144 -416
+rect 5104 -490 5144 -444
 << via3 >>
-rect 316 6191 352 6227
-rect 1104 6191 1140 6227
-rect 1892 6191 1928 6227
-rect 2680 6191 2716 6227
-rect 3468 6191 3504 6227
-rect 4256 6191 4292 6227
-rect 5044 6191 5080 6227
-rect 5832 6191 5868 6227
-rect -43 5044 -7 5080
-rect 6191 5044 6227 5080
-rect -43 4256 -7 4292
-rect 6191 4256 6227 4292
-rect -43 3468 -7 3504
-rect 6191 3468 6227 3504
+rect 216 4787 252 4823
+rect 804 4787 840 4823
+rect 1392 4787 1428 4823
+rect 1980 4787 2016 4823
+rect 2568 4787 2604 4823
+rect 3156 4787 3192 4823
+rect 3744 4787 3780 4823
+rect 4332 4787 4368 4823
+rect -43 3912 -7 3948
+rect 4591 3912 4627 3948
+rect -43 3296 -7 3332
+rect 4591 3296 4627 3332
 rect -43 2680 -7 2716
-rect 6191 2680 6227 2716
-rect -43 1892 -7 1928
-rect 6191 1892 6227 1928
-rect -43 1104 -7 1140
-rect 6191 1104 6227 1140
-rect 316 -43 352 -7
-rect 1104 -43 1140 -7
-rect 1892 -43 1928 -7
-rect 2680 -43 2716 -7
-rect 3468 -43 3504 -7
-rect 4256 -43 4292 -7
-rect 5044 -43 5080 -7
-rect 5832 -43 5868 -7
+rect 4591 2680 4627 2716
+rect -43 2064 -7 2100
+rect 4591 2064 4627 2100
+rect -43 1448 -7 1484
+rect 4591 1448 4627 1484
+rect -43 832 -7 868
+rect 4591 832 4627 868
+rect 216 -43 252 -7
+rect 804 -43 840 -7
+rect 1392 -43 1428 -7
+rect 1980 -43 2016 -7
+rect 2568 -43 2604 -7
+rect 3156 -43 3192 -7
+rect 3744 -43 3780 -7
+rect 4332 -43 4368 -7
 << metal4 >>
-rect 314 6227 354 6234
-rect 314 6191 316 6227
-rect 352 6191 354 6227
-rect 314 6184 354 6191
-rect 1102 6227 1142 6234
-rect 1102 6191 1104 6227
-rect 1140 6191 1142 6227
-rect 1102 6184 1142 6191
-rect 1890 6227 1930 6234
-rect 1890 6191 1892 6227
-rect 1928 6191 1930 6227
-rect 1890 6184 1930 6191
-rect 2678 6227 2718 6234
-rect 2678 6191 2680 6227
-rect 2716 6191 2718 6227
-rect 2678 6184 2718 6191
-rect 3466 6227 3506 6234
-rect 3466 6191 3468 6227
-rect 3504 6191 3506 6227
-rect 3466 6184 3506 6191
-rect 4254 6227 4294 6234
-rect 4254 6191 4256 6227
-rect 4292 6191 4294 6227
-rect 4254 6184 4294 6191
-rect 5042 6227 5082 6234
-rect 5042 6191 5044 6227
-rect 5080 6191 5082 6227
-rect 5042 6184 5082 6191
-rect 5830 6227 5870 6234
-rect 5830 6191 5832 6227
-rect 5868 6191 5870 6227
-rect 5830 6184 5870 6191
-rect 6274 5476 6354 6514
-rect 1102 5436 6354 5476
-rect 1890 5396 1930 5436
-rect 2678 5396 2718 5436
-rect 3466 5396 3506 5436
-rect 4254 5396 4294 5436
-rect -50 5080 0 5082
-rect -50 5044 -43 5080
-rect -7 5044 0 5080
-rect -50 5042 0 5044
-rect 6184 5080 6234 5082
-rect 6184 5044 6191 5080
-rect 6227 5044 6234 5080
-rect 6184 5042 6234 5044
-rect 1890 4688 1930 4728
-rect 2678 4688 2718 4728
-rect 3466 4688 3506 4728
-rect 4254 4688 4294 4728
-rect 6274 4688 6354 5436
-rect 1102 4648 6354 4688
-rect 1102 4608 1142 4648
-rect 1890 4608 1930 4648
-rect 2678 4608 2718 4648
-rect 3466 4608 3506 4648
-rect 4254 4608 4294 4648
-rect 5042 4608 5082 4648
-rect -50 4292 0 4294
-rect -50 4256 -43 4292
-rect -7 4256 0 4292
-rect -50 4254 0 4256
-rect 6184 4292 6234 4294
-rect 6184 4256 6191 4292
-rect 6227 4256 6234 4292
-rect 6184 4254 6234 4256
-rect 1102 3900 1142 3940
-rect 1890 3900 1930 3940
-rect 2678 3900 2718 3940
-rect 3466 3900 3506 3940
-rect 4254 3900 4294 3940
-rect 5042 3900 5082 3940
-rect 6274 3900 6354 4648
-rect 1102 3860 6354 3900
-rect 1102 3820 1142 3860
-rect 1890 3820 1930 3860
-rect 2678 3820 2718 3860
-rect 4254 3820 4294 3860
-rect 5042 3820 5082 3860
-rect -50 3504 0 3506
-rect -50 3468 -43 3504
-rect -7 3468 0 3504
-rect -50 3466 0 3468
-rect 6184 3504 6234 3506
-rect 6184 3468 6191 3504
-rect 6227 3468 6234 3504
-rect 6184 3466 6234 3468
-rect 1102 3112 1142 3152
-rect 1890 3112 1930 3152
-rect 2678 3112 2718 3152
-rect 4254 3112 4294 3152
-rect 5042 3112 5082 3152
-rect 6274 3112 6354 3860
-rect 1102 3072 6354 3112
-rect 1102 3032 1142 3072
-rect 1890 3032 1930 3072
-rect 2678 3032 2718 3072
-rect 3466 3032 3506 3072
-rect 4254 3032 4294 3072
-rect 5042 3032 5082 3072
+rect 214 4823 254 4830
+rect 214 4787 216 4823
+rect 252 4787 254 4823
+rect 214 4780 254 4787
+rect 802 4823 842 4830
+rect 802 4787 804 4823
+rect 840 4787 842 4823
+rect 802 4780 842 4787
+rect 1390 4823 1430 4830
+rect 1390 4787 1392 4823
+rect 1428 4787 1430 4823
+rect 1390 4780 1430 4787
+rect 1978 4823 2018 4830
+rect 1978 4787 1980 4823
+rect 2016 4787 2018 4823
+rect 1978 4780 2018 4787
+rect 2566 4823 2606 4830
+rect 2566 4787 2568 4823
+rect 2604 4787 2606 4823
+rect 2566 4780 2606 4787
+rect 3154 4823 3194 4830
+rect 3154 4787 3156 4823
+rect 3192 4787 3194 4823
+rect 3154 4780 3194 4787
+rect 3742 4823 3782 4830
+rect 3742 4787 3744 4823
+rect 3780 4787 3782 4823
+rect 3742 4780 3782 4787
+rect 4330 4823 4370 4830
+rect 4330 4787 4332 4823
+rect 4368 4787 4370 4823
+rect 4330 4780 4370 4787
+rect 4674 4258 4754 5110
+rect 802 4218 4754 4258
+rect 1390 4164 1430 4218
+rect 1978 4164 2018 4218
+rect 2566 4164 2606 4218
+rect 3154 4164 3194 4218
+rect -50 3948 0 3950
+rect -50 3912 -43 3948
+rect -7 3912 0 3948
+rect -50 3910 0 3912
+rect 4584 3948 4634 3950
+rect 4584 3912 4591 3948
+rect 4627 3912 4634 3948
+rect 4584 3910 4634 3912
+rect 1390 3642 1430 3696
+rect 1978 3642 2018 3696
+rect 2566 3642 2606 3696
+rect 3154 3642 3194 3696
+rect 4674 3642 4754 4218
+rect 802 3602 4754 3642
+rect 802 3548 842 3602
+rect 1390 3548 1430 3602
+rect 1978 3548 2018 3602
+rect 2566 3548 2606 3602
+rect 3154 3548 3194 3602
+rect 3742 3548 3782 3602
+rect -50 3332 0 3334
+rect -50 3296 -43 3332
+rect -7 3296 0 3332
+rect -50 3294 0 3296
+rect 4584 3332 4634 3334
+rect 4584 3296 4591 3332
+rect 4627 3296 4634 3332
+rect 4584 3294 4634 3296
+rect 802 3026 842 3080
+rect 1390 3026 1430 3080
+rect 1978 3026 2018 3080
+rect 2566 3026 2606 3080
+rect 3154 3026 3194 3080
+rect 3742 3026 3782 3080
+rect 4674 3026 4754 3602
+rect 802 2986 4754 3026
+rect 802 2932 842 2986
+rect 1390 2932 1430 2986
+rect 1978 2932 2018 2986
+rect 3154 2932 3194 2986
+rect 3742 2932 3782 2986
 rect -50 2716 0 2718
 rect -50 2680 -43 2716
 rect -7 2680 0 2716
 rect -50 2678 0 2680
-rect 6184 2716 6234 2718
-rect 6184 2680 6191 2716
-rect 6227 2680 6234 2716
-rect 6184 2678 6234 2680
-rect 1102 2324 1142 2364
-rect 1890 2324 1930 2364
-rect 2678 2324 2718 2364
-rect 3466 2324 3506 2364
-rect 4254 2324 4294 2364
-rect 5042 2324 5082 2364
-rect 6274 2324 6354 3072
-rect 1102 2284 6354 2324
-rect 1102 2244 1142 2284
-rect 1890 2244 1930 2284
-rect 2678 2244 2718 2284
-rect 3466 2244 3506 2284
-rect 4254 2244 4294 2284
-rect 5042 2244 5082 2284
-rect -50 1928 0 1930
-rect -50 1892 -43 1928
-rect -7 1892 0 1928
-rect -50 1890 0 1892
-rect 6184 1928 6234 1930
-rect 6184 1892 6191 1928
-rect 6227 1892 6234 1928
-rect 6184 1890 6234 1892
-rect 1102 1536 1142 1576
-rect 1890 1536 1930 1576
-rect 2678 1536 2718 1576
-rect 3466 1536 3506 1576
-rect 4254 1536 4294 1576
-rect 5042 1536 5082 1576
-rect 6274 1536 6354 2284
-rect 1102 1496 6354 1536
-rect 1890 1456 1930 1496
-rect 2678 1456 2718 1496
-rect 3466 1456 3506 1496
-rect 4254 1456 4294 1496
-rect -50 1140 0 1142
-rect -50 1104 -43 1140
-rect -7 1104 0 1140
-rect -50 1102 0 1104
-rect 6184 1140 6234 1142
-rect 6184 1104 6191 1140
-rect 6227 1104 6234 1140
-rect 6184 1102 6234 1104
-rect 1890 748 1930 788
-rect 2678 748 2718 788
-rect 3466 748 3506 788
-rect 4254 748 4294 788
-rect 6274 748 6354 1496
-rect 1102 708 6354 748
-rect 314 -7 354 0
-rect 314 -43 316 -7
-rect 352 -43 354 -7
-rect 314 -50 354 -43
-rect 1102 -7 1142 0
-rect 1102 -43 1104 -7
-rect 1140 -43 1142 -7
-rect 1102 -50 1142 -43
-rect 1890 -7 1930 0
-rect 1890 -43 1892 -7
-rect 1928 -43 1930 -7
-rect 1890 -50 1930 -43
-rect 2678 -7 2718 0
-rect 2678 -43 2680 -7
-rect 2716 -43 2718 -7
-rect 2678 -50 2718 -43
-rect 3466 -7 3506 0
-rect 3466 -43 3468 -7
-rect 3504 -43 3506 -7
-rect 3466 -50 3506 -43
-rect 4254 -7 4294 0
-rect 4254 -43 4256 -7
-rect 4292 -43 4294 -7
-rect 4254 -50 4294 -43
-rect 5042 -7 5082 0
-rect 5042 -43 5044 -7
-rect 5080 -43 5082 -7
-rect 5042 -50 5082 -43
-rect 5830 -7 5870 0
-rect 5830 -43 5832 -7
-rect 5868 -43 5870 -7
-rect 5830 -50 5870 -43
-use cap_dummy  d_0_0 /work/main/cells
+rect 4584 2716 4634 2718
+rect 4584 2680 4591 2716
+rect 4627 2680 4634 2716
+rect 4584 2678 4634 2680
+rect 802 2410 842 2464
+rect 1390 2410 1430 2464
+rect 1978 2410 2018 2464
+rect 3154 2410 3194 2464
+rect 3742 2410 3782 2464
+rect 4674 2410 4754 2986
+rect 802 2370 4754 2410
+rect 802 2316 842 2370
+rect 1390 2316 1430 2370
+rect 1978 2316 2018 2370
+rect 2566 2316 2606 2370
+rect 3154 2316 3194 2370
+rect 3742 2316 3782 2370
+rect -50 2100 0 2102
+rect -50 2064 -43 2100
+rect -7 2064 0 2100
+rect -50 2062 0 2064
+rect 4584 2100 4634 2102
+rect 4584 2064 4591 2100
+rect 4627 2064 4634 2100
+rect 4584 2062 4634 2064
+rect 802 1794 842 1848
+rect 1390 1794 1430 1848
+rect 1978 1794 2018 1848
+rect 2566 1794 2606 1848
+rect 3154 1794 3194 1848
+rect 3742 1794 3782 1848
+rect 4674 1794 4754 2370
+rect 802 1754 4754 1794
+rect 802 1700 842 1754
+rect 1390 1700 1430 1754
+rect 1978 1700 2018 1754
+rect 2566 1700 2606 1754
+rect 3154 1700 3194 1754
+rect 3742 1700 3782 1754
+rect -50 1484 0 1486
+rect -50 1448 -43 1484
+rect -7 1448 0 1484
+rect -50 1446 0 1448
+rect 4584 1484 4634 1486
+rect 4584 1448 4591 1484
+rect 4627 1448 4634 1484
+rect 4584 1446 4634 1448
+rect 802 1178 842 1232
+rect 1390 1178 1430 1232
+rect 1978 1178 2018 1232
+rect 2566 1178 2606 1232
+rect 3154 1178 3194 1232
+rect 3742 1178 3782 1232
+rect 4674 1178 4754 1754
+rect 802 1138 4754 1178
+rect 1390 1084 1430 1138
+rect 1978 1084 2018 1138
+rect 2566 1084 2606 1138
+rect 3154 1084 3194 1138
+rect -50 868 0 870
+rect -50 832 -43 868
+rect -7 832 0 868
+rect -50 830 0 832
+rect 4584 868 4634 870
+rect 4584 832 4591 868
+rect 4627 832 4634 868
+rect 4584 830 4634 832
+rect 1390 562 1430 616
+rect 1978 562 2018 616
+rect 2566 562 2606 616
+rect 3154 562 3194 616
+rect 4674 562 4754 1138
+rect 802 522 4754 562
+rect 214 -7 254 0
+rect 214 -43 216 -7
+rect 252 -43 254 -7
+rect 214 -50 254 -43
+rect 802 -7 842 0
+rect 802 -43 804 -7
+rect 840 -43 842 -7
+rect 802 -50 842 -43
+rect 1390 -7 1430 0
+rect 1390 -43 1392 -7
+rect 1428 -43 1430 -7
+rect 1390 -50 1430 -43
+rect 1978 -7 2018 0
+rect 1978 -43 1980 -7
+rect 2016 -43 2018 -7
+rect 1978 -50 2018 -43
+rect 2566 -7 2606 0
+rect 2566 -43 2568 -7
+rect 2604 -43 2606 -7
+rect 2566 -50 2606 -43
+rect 3154 -7 3194 0
+rect 3154 -43 3156 -7
+rect 3192 -43 3194 -7
+rect 3154 -50 3194 -43
+rect 3742 -7 3782 0
+rect 3742 -43 3744 -7
+rect 3780 -43 3782 -7
+rect 3742 -50 3782 -43
+rect 4330 -7 4370 0
+rect 4330 -43 4332 -7
+rect 4368 -43 4370 -7
+rect 4330 -50 4370 -43
+use cap_dummy  d_0_0 /tmp/tmp.1JIObttRTo/cells
 transform 1 0 0 0 1 0
-box 0 0 668 668
+box 0 0 468 468
 use cap_dummy  d_0_1
-transform 1 0 788 0 1 0
-box 0 0 668 668
+transform 1 0 588 0 1 0
+box 0 0 468 468
 use cap_dummy  d_0_2
-transform 1 0 1576 0 1 0
-box 0 0 668 668
+transform 1 0 1176 0 1 0
+box 0 0 468 468
 use cap_dummy  d_0_3
-transform 1 0 2364 0 1 0
-box 0 0 668 668
+transform 1 0 1764 0 1 0
+box 0 0 468 468
 use cap_dummy  d_0_4
-transform 1 0 3152 0 1 0
-box 0 0 668 668
+transform 1 0 2352 0 1 0
+box 0 0 468 468
 use cap_dummy  d_0_5
-transform 1 0 3940 0 1 0
-box 0 0 668 668
+transform 1 0 2940 0 1 0
+box 0 0 468 468
 use cap_dummy  d_0_6
-transform 1 0 4728 0 1 0
-box 0 0 668 668
+transform 1 0 3528 0 1 0
+box 0 0 468 468
 use cap_dummy  d_0_7
-transform 1 0 5516 0 1 0
-box 0 0 668 668
+transform 1 0 4116 0 1 0
+box 0 0 468 468
 use cap_dummy  d_1_0
-transform 1 0 0 0 1 788
-box 0 0 668 668
+transform 1 0 0 0 1 616
+box 0 0 468 468
 use cap_dummy  d_1_1
-transform 1 0 788 0 1 788
-box 0 0 668 668
+transform 1 0 588 0 1 616
+box 0 0 468 468
 use cap_dummy  d_1_6
-transform 1 0 4728 0 1 788
-box 0 0 668 668
+transform 1 0 3528 0 1 616
+box 0 0 468 468
 use cap_dummy  d_1_7
-transform 1 0 5516 0 1 788
-box 0 0 668 668
+transform 1 0 4116 0 1 616
+box 0 0 468 468
 use cap_dummy  d_2_0
-transform 1 0 0 0 1 1576
-box 0 0 668 668
+transform 1 0 0 0 1 1232
+box 0 0 468 468
 use cap_dummy  d_2_7
-transform 1 0 5516 0 1 1576
-box 0 0 668 668
+transform 1 0 4116 0 1 1232
+box 0 0 468 468
 use cap_dummy  d_3_0
-transform 1 0 0 0 1 2364
-box 0 0 668 668
+transform 1 0 0 0 1 1848
+box 0 0 468 468
 use cap_dummy  d_3_7
-transform 1 0 5516 0 1 2364
-box 0 0 668 668
+transform 1 0 4116 0 1 1848
+box 0 0 468 468
 use cap_dummy  d_4_0
-transform 1 0 0 0 1 3152
-box 0 0 668 668
+transform 1 0 0 0 1 2464
+box 0 0 468 468
 use cap_dummy  d_4_4
-transform 1 0 3152 0 1 3152
-box 0 0 668 668
+transform 1 0 2352 0 1 2464
+box 0 0 468 468
 use cap_dummy  d_4_7
-transform 1 0 5516 0 1 3152
-box 0 0 668 668
+transform 1 0 4116 0 1 2464
+box 0 0 468 468
 use cap_dummy  d_5_0
-transform 1 0 0 0 1 3940
-box 0 0 668 668
+transform 1 0 0 0 1 3080
+box 0 0 468 468
 use cap_dummy  d_5_7
-transform 1 0 5516 0 1 3940
-box 0 0 668 668
+transform 1 0 4116 0 1 3080
+box 0 0 468 468
 use cap_dummy  d_6_0
-transform 1 0 0 0 1 4728
-box 0 0 668 668
+transform 1 0 0 0 1 3696
+box 0 0 468 468
 use cap_dummy  d_6_1
-transform 1 0 788 0 1 4728
-box 0 0 668 668
+transform 1 0 588 0 1 3696
+box 0 0 468 468
 use cap_dummy  d_6_6
-transform 1 0 4728 0 1 4728
-box 0 0 668 668
+transform 1 0 3528 0 1 3696
+box 0 0 468 468
 use cap_dummy  d_6_7
-transform 1 0 5516 0 1 4728
-box 0 0 668 668
+transform 1 0 4116 0 1 3696
+box 0 0 468 468
 use cap_dummy  d_7_0
-transform 1 0 0 0 1 5516
-box 0 0 668 668
+transform 1 0 0 0 1 4312
+box 0 0 468 468
 use cap_dummy  d_7_1
-transform 1 0 788 0 1 5516
-box 0 0 668 668
+transform 1 0 588 0 1 4312
+box 0 0 468 468
 use cap_dummy  d_7_2
-transform 1 0 1576 0 1 5516
-box 0 0 668 668
+transform 1 0 1176 0 1 4312
+box 0 0 468 468
 use cap_dummy  d_7_3
-transform 1 0 2364 0 1 5516
-box 0 0 668 668
+transform 1 0 1764 0 1 4312
+box 0 0 468 468
 use cap_dummy  d_7_4
-transform 1 0 3152 0 1 5516
-box 0 0 668 668
+transform 1 0 2352 0 1 4312
+box 0 0 468 468
 use cap_dummy  d_7_5
-transform 1 0 3940 0 1 5516
-box 0 0 668 668
+transform 1 0 2940 0 1 4312
+box 0 0 468 468
 use cap_dummy  d_7_6
-transform 1 0 4728 0 1 5516
-box 0 0 668 668
+transform 1 0 3528 0 1 4312
+box 0 0 468 468
 use cap_dummy  d_7_7
-transform 1 0 5516 0 1 5516
-box 0 0 668 668
+transform 1 0 4116 0 1 4312
+box 0 0 468 468
 use cc_ref_exit  exit
-transform 1 0 6274 0 1 6384
+transform 1 0 4674 0 1 4980
 box 0 0 80 130
-use cap_unit  u_1_2 /work/main/cells
-transform 1 0 1576 0 1 788
-box 0 0 668 668
+use cap_unit  u_1_2 /tmp/tmp.1JIObttRTo/cells
+transform 1 0 1176 0 1 616
+box 0 0 468 468
 use cap_unit  u_1_3
-transform 1 0 2364 0 1 788
-box 0 0 668 668
+transform 1 0 1764 0 1 616
+box 0 0 468 468
 use cap_unit  u_1_4
-transform 1 0 3152 0 1 788
-box 0 0 668 668
+transform 1 0 2352 0 1 616
+box 0 0 468 468
 use cap_unit  u_1_5
-transform 1 0 3940 0 1 788
-box 0 0 668 668
+transform 1 0 2940 0 1 616
+box 0 0 468 468
 use cap_unit  u_2_1
-transform 1 0 788 0 1 1576
-box 0 0 668 668
+transform 1 0 588 0 1 1232
+box 0 0 468 468
 use cap_unit  u_2_2
-transform 1 0 1576 0 1 1576
-box 0 0 668 668
+transform 1 0 1176 0 1 1232
+box 0 0 468 468
 use cap_unit  u_2_3
-transform 1 0 2364 0 1 1576
-box 0 0 668 668
+transform 1 0 1764 0 1 1232
+box 0 0 468 468
 use cap_unit  u_2_4
-transform 1 0 3152 0 1 1576
-box 0 0 668 668
+transform 1 0 2352 0 1 1232
+box 0 0 468 468
 use cap_unit  u_2_5
-transform 1 0 3940 0 1 1576
-box 0 0 668 668
+transform 1 0 2940 0 1 1232
+box 0 0 468 468
 use cap_unit  u_2_6
-transform 1 0 4728 0 1 1576
-box 0 0 668 668
+transform 1 0 3528 0 1 1232
+box 0 0 468 468
 use cap_unit  u_3_1
-transform 1 0 788 0 1 2364
-box 0 0 668 668
+transform 1 0 588 0 1 1848
+box 0 0 468 468
 use cap_unit  u_3_2
-transform 1 0 1576 0 1 2364
-box 0 0 668 668
+transform 1 0 1176 0 1 1848
+box 0 0 468 468
 use cap_unit  u_3_3
-transform 1 0 2364 0 1 2364
-box 0 0 668 668
+transform 1 0 1764 0 1 1848
+box 0 0 468 468
 use cap_unit  u_3_4
-transform 1 0 3152 0 1 2364
-box 0 0 668 668
+transform 1 0 2352 0 1 1848
+box 0 0 468 468
 use cap_unit  u_3_5
-transform 1 0 3940 0 1 2364
-box 0 0 668 668
+transform 1 0 2940 0 1 1848
+box 0 0 468 468
 use cap_unit  u_3_6
-transform 1 0 4728 0 1 2364
-box 0 0 668 668
+transform 1 0 3528 0 1 1848
+box 0 0 468 468
 use cap_unit  u_4_1
-transform 1 0 788 0 1 3152
-box 0 0 668 668
+transform 1 0 588 0 1 2464
+box 0 0 468 468
 use cap_unit  u_4_2
-transform 1 0 1576 0 1 3152
-box 0 0 668 668
+transform 1 0 1176 0 1 2464
+box 0 0 468 468
 use cap_unit  u_4_3
-transform 1 0 2364 0 1 3152
-box 0 0 668 668
+transform 1 0 1764 0 1 2464
+box 0 0 468 468
 use cap_unit  u_4_5
-transform 1 0 3940 0 1 3152
-box 0 0 668 668
+transform 1 0 2940 0 1 2464
+box 0 0 468 468
 use cap_unit  u_4_6
-transform 1 0 4728 0 1 3152
-box 0 0 668 668
+transform 1 0 3528 0 1 2464
+box 0 0 468 468
 use cap_unit  u_5_1
-transform 1 0 788 0 1 3940
-box 0 0 668 668
+transform 1 0 588 0 1 3080
+box 0 0 468 468
 use cap_unit  u_5_2
-transform 1 0 1576 0 1 3940
-box 0 0 668 668
+transform 1 0 1176 0 1 3080
+box 0 0 468 468
 use cap_unit  u_5_3
-transform 1 0 2364 0 1 3940
-box 0 0 668 668
+transform 1 0 1764 0 1 3080
+box 0 0 468 468
 use cap_unit  u_5_4
-transform 1 0 3152 0 1 3940
-box 0 0 668 668
+transform 1 0 2352 0 1 3080
+box 0 0 468 468
 use cap_unit  u_5_5
-transform 1 0 3940 0 1 3940
-box 0 0 668 668
+transform 1 0 2940 0 1 3080
+box 0 0 468 468
 use cap_unit  u_5_6
-transform 1 0 4728 0 1 3940
-box 0 0 668 668
+transform 1 0 3528 0 1 3080
+box 0 0 468 468
 use cap_unit  u_6_2
-transform 1 0 1576 0 1 4728
-box 0 0 668 668
+transform 1 0 1176 0 1 3696
+box 0 0 468 468
 use cap_unit  u_6_3
-transform 1 0 2364 0 1 4728
-box 0 0 668 668
+transform 1 0 1764 0 1 3696
+box 0 0 468 468
 use cap_unit  u_6_4
-transform 1 0 3152 0 1 4728
-box 0 0 668 668
+transform 1 0 2352 0 1 3696
+box 0 0 468 468
 use cap_unit  u_6_5
-transform 1 0 3940 0 1 4728
-box 0 0 668 668
+transform 1 0 2940 0 1 3696
+box 0 0 468 468
 << labels >>
 flabel metal3 -260 -294 -260 -294 0 FreeSans 0 0 0 0 b0
 port 1 nsew
@@ -1013,10 +1009,10 @@ flabel metal3 -500 -426 -500 -426 0 FreeSans 0 0 0 0 b3
 port 4 nsew
 flabel metal3 -580 -470 -580 -470 0 FreeSans 0 0 0 0 b4
 port 5 nsew
-flabel metal3 6314 6469 6314 6469 0 FreeSans 0 0 0 0 top
+flabel metal3 4714 5065 4714 5065 0 FreeSans 0 0 0 0 top
 port 6 nsew
 flabel metal3 -100 -100 -100 -100 0 FreeSans 0 0 0 0 VSS
 port 7 nsew
 << properties >>
-string generated_by tests/cases/make_cc_reference.sh, tiler at 571ce45
+string generated_by tests/cases/make_cc_reference.sh, tiler at c99668d
 << end >>
