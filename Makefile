@@ -8,7 +8,7 @@ MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sk
 TILER   = $(wildcard tcl/becktile/*.tcl)
 LEAVES  = $(wildcard cells/*.mag)
 
-.PHONY: all netlist layout check-layout test signoff pending switch-study clean
+.PHONY: all netlist layout check-layout test signoff pending sizing switch-study clean
 
 all: netlist layout
 
@@ -57,6 +57,9 @@ test: all
 
 signoff: all
 	signoff run signoff/sar_core.toml
+
+sizing:
+	$(PYTHON) sizing/unit_cap.py --write
 
 switch-study:
 	$(PYTHON) doc/switch_study/study.py

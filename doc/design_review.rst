@@ -131,8 +131,10 @@ study or run that made each figure.
      - capm.2a was taken as the pitch rule, but capm.11 (1.34 um from a MiM
        cap to unrelated metal3) sets it.
      - minor
-     - Unit pitch of 7.88 um: 4 um cap, 1.34 um of clearance on each side and
-       a 1.20 um shield channel.
+     - Clearance of 1.34 um on each side of the plate. With the 4 um unit the
+       pitch was 7.88 um; the 2 um unit chosen by ``sizing/unit_cap.py`` gives
+       5.88 um across and 7.48 um between rows, whose channel holds the
+       bottom-plate tracks under the shield.
      - ``cdac`` passes signoff's drc (Magic's full rules and the kit's
        KLayout deck), and the tiler tests build five arrays DRC-clean.
    * - M2

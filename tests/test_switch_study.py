@@ -78,13 +78,15 @@ def test_settling_time_without_a_reference_fails():
         study.settling_time([(1e-6, 0.0)], 0.0, 0.5e-6, 0.01)
 
 
-# By hand: the VREF device charges a 64-unit group by VREF, 64 x 29.27 fF
-# x 1.98 V = 3.709 pC at ff_1v98_125c, plus the little the switch's own
+# By hand: the VREF device charges a 64-unit group by VREF. The 2 um unit at
+# cap low is 1.78 fF/um2 x (2.055 um)^2 = 7.517 fF, so 64 x 7.517 fF x 1.98 V
+# = 0.9525 pC at ff_1v98_125c, plus the few percent the switch's own
 # junctions and gates add.
 def test_charge_moved_by_the_vref_device_against_hand(tmp_path, monkeypatch):
     if not study.LIBRARY.is_file():
         pytest.fail(f"no model library {study.LIBRARY}")
     monkeypatch.setattr(study, "RUN", tmp_path)
     found = study.study_overlap("ff_1v98_125c")
-    assert found["overlap_move"] == pytest.approx(64 * 29.27e-15 * 1.98, rel=0.03)
+    assert study.CORNERS["ff_1v98_125c"][3] == pytest.approx(7.517, rel=1e-3)
+    assert found["overlap_move"] == pytest.approx(64 * 7.517e-15 * 1.98, rel=0.06)
     assert found["overlap_rise"] < 1e-3 * found["overlap_move"]

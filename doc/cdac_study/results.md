@@ -2,6 +2,9 @@
 
 ## 1 Design change
 
+This study describes the array with the first 4 um unit, before the unit was
+resized to 2 um and the tracks moved under the channel shield (`doc/sizing.md`).
+
 Each unit has four stubs of metal4 on its top plate. Their first 1.34 um from
 the plate lie where capm.11 keeps every unrelated metal3 away, so no shield can
 reach under them. The tiler used to run bottom-plate tracks and their metal1
