@@ -29,7 +29,7 @@ layout: build/mag/cdac.mag build/mag/comparator.mag build/mag/bp_row.mag build/g
 build/mag/cdac.mag build/gds/cdac.gds: layout/cdac.tcl design/weights.tcl $(TILER) $(LEAVES)
 	$(MAGIC) layout/cdac.tcl </dev/null
 
-build/mag/comparator.mag build/gds/comparator.gds: layout/comparator.tcl $(TILER) $(LEAVES)
+build/mag/comparator.mag build/gds/comparator.gds: layout/comparator.tcl design/params.tcl $(TILER) $(LEAVES)
 	$(MAGIC) layout/comparator.tcl </dev/null
 
 build/mag/bp_row.mag build/gds/bp_row.gds: layout/bp_row.tcl design/weights.tcl $(TILER) $(LEAVES)
@@ -40,7 +40,12 @@ build/gds/top_reset.gds: layout/top_reset.tcl cells/top_reset.mag
 
 # ----------------------------------------------------------- layout check ---
 
-check-layout: build/gds/comparator.gds build/gds/cdac.gds build/gds/bp_row.gds build/gds/top_reset.gds
+build/extracted/comparator.spice: build/mag/comparator.mag
+	signoff extract signoff/sar_core.toml comparator --out build/extract
+
+check-layout: build/gds/comparator.gds build/gds/cdac.gds build/gds/bp_row.gds build/gds/top_reset.gds \
+		build/extracted/comparator.spice
+	$(PYTHON) checks/coupling.py build/extracted/comparator.spice
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/comparator.gds comparator
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/bp_row.gds bp_row
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/top_reset.gds top_reset
@@ -60,6 +65,7 @@ signoff: all
 
 sizing:
 	$(PYTHON) sizing/unit_cap.py --write
+	$(PYTHON) sizing/comparator.py --write
 
 switch-study:
 	$(PYTHON) doc/switch_study/study.py

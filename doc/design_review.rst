@@ -10,15 +10,15 @@ becktile design review
 1 Findings
 ==========
 
-The plan was reviewed before design work, and a second reading of the plan
-and the specification added the cases S1 to S3. C1 was found while the
-comparator was simulated, and T1 and T2 while the tiler was tested and the
-first array measured. The table below gives each
-finding with the case that fails, its severity, the fix taken and the test or
-run that covers it. A finding whose part is not built yet is marked open, with
-the part that will cover it and its key in ``signoff/pending``. Figures in
-the R and M rows are those of the plan's review. The S, C and T rows name the
-study or run that made each figure.
+The plan was reviewed before design work, and a second reading of the plan and
+the specification added the cases S1 to S3. C1 was found while the comparator
+was simulated, T1 and T2 while the tiler was tested and the first array
+measured, and T3 when the extracted comparator was measured. The table below
+gives each finding with the case that fails, its severity, the fix taken and
+the test or run that covers it. A finding whose part is not built yet is
+marked open, with the part that will cover it and its key in
+``signoff/pending``. Figures in the R and M rows are those of the plan's
+review. The S, C and T rows name the study or run that made each figure.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,13 @@ study or run that made each figure.
      - serious
      - ``.noise`` with the bias frozen at mid-integration, a trnoise probit
        fit as cross-check, and a gating figure that repeats for a fixed seed.
-     - Open. ``noise`` bench and its repeat test (``sar_core:spec:noise``).
+     - ``benches/noise.sp`` holds ``x``, ``y``, ``left`` and ``right`` at
+       their mid-integration voltages and runs ``.noise`` there; the row
+       judges ``noise_lsb`` from that figure, which repeats. A trnoise source
+       of the same density then drives 400 decisions, and the probit fit
+       ``noise_mv`` is compared with ``noise_op_mv`` at tt_1v80_27c in
+       ``tests/test_noise_bench.py`` (within 30 %). Figures by corner in
+       ``doc/comparator_study/results.md``.
    * - R4
      - Evaluating while CLK is high with the DAC switching on the rising
        edge leaves nanoseconds of settling before the decision.
@@ -221,8 +227,11 @@ study or run that made each figure.
        decision at tt_1v80_27c, ss_1v62_m40c and ff_1v98_125c.
      - ``doc/comparator_study`` (``flip.py``, the first circuit kept as
        ``comparator_as_briefed.spice``, results in its ``results.txt``),
-       without mismatch. The offset bench (``sar_core:spec:offset``) and
-       ``carry`` will cover it over mismatch and at the 127/128 transition.
+       without mismatch. Over mismatch the ``comparator`` bench prints
+       ``memory_mv``, the difference of the flip points after a high and
+       after a low decision, and the project row ``comparator_memory`` holds
+       it under 1 mV for 40 samples at every corner (0.12 mV at most on the
+       extracted comparator). ``carry`` will cover the 127/128 transition.
    * - T1
      - A grid that holds the units can still break the centroid limit. The
        weights {32 16 8 4 2 1 1} twice were placed on the 11 x 12 grid that
@@ -253,3 +262,25 @@ study or run that made each figure.
        from -0.09 % to +0.63 % after the change against -0.07 % to
        +0.61 % before, so the necks carried little of it
        (``doc/cdac_study/results.md``).
+   * - T3
+     - The channel's track order gave the extracted comparator a routing
+       offset. ``clk`` ran beside ``left`` and ``y`` (9.98 fF to ``left``
+       against 0.68 fF to ``right``, 6.86 fF to ``y`` against 0.78 fF to
+       ``x``), and the extracted comparator measured +11.1 mV mean and
+       23.3 mV for ``|mean| + 3 sigma`` at tt_1v80_27c.
+     - serious
+     - Each row is its own mirror image about the input pair's axis, and
+       ``becktile::mirror_levels`` and ``becktile::mirror_channel`` route
+       the matched pairs mirror-symmetric: a pair whose nets keep to their
+       own sides shares one level, a pair that crosses the axis changes
+       level there, single nets and clocks run from ring side to ring side
+       with a supply level beside each clock, and each riser has its mirror
+       image. A clock buffer of kit devices inside the comparator drives the
+       tail and the precharge. The input pair grew to four fingers a side
+       (``ABBABAAB``) from the sizing.
+     - ``make check-layout`` runs ``checks/coupling.py`` on the extracted
+       comparator (``tests/test_coupling_check.py`` tests the check);
+       ``clk_i`` to ``left`` and ``right`` is now 1.032 fF and 0.999 fF.
+       The row ``offset`` holds at every corner with 9.3 mV at most and
+       -0.4 mV mean (``doc/comparator_study/results.md``), and the fault
+       ``input_half_width`` must fail it.

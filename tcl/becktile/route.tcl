@@ -18,7 +18,8 @@ namespace eval becktile {
         track_base  0.50 \
         track_top   0.50 \
         riser       0.40 \
-        riser_pitch 0.80]
+        riser_pitch 0.80 \
+        cross_offset 0.60]
 }
 
 # Bounding box of the selection or of the edit cell, in um.
@@ -134,37 +135,220 @@ proc becktile::track_centre {y k} {
     return [expr {$y + [dict get $wire track_base] + $k * [dict get $wire track_pitch]}]
 }
 
-# Wires one channel above a row whose top edge is at Y: a metal1 stub from
-# each pin up to its net's metal2 track, with via1. Each track runs over its
-# pins and on to the x of ENDS(net) when given (a riser or a ring side).
-# Returns a dict net -> track centre y.
-proc becktile::channel {y pins tracks ends} {
+# ------------------------------------------------------------ mirrored ---
+
+# Kind of the matched pair FIRST SECOND in one channel: {half L R} when each
+# net keeps to one side of AXIS (L the net on the left), {twist FIRST SECOND}
+# when both cross it. The pins of one net must be the mirror image of the
+# other's.
+proc becktile::PairKind {pins first second axis} {
+    set own {}
+    set mirrored {}
+    set sides [dict create]
+    foreach pin $pins {
+        lassign $pin net x
+        if {$net ni [list $first $second]} {
+            continue
+        }
+        if {abs($x - $axis) < 0.001} {
+            error "becktile::mirror_levels: a pin of $net lies on the axis x = $axis"
+        }
+        dict set sides $net [expr {$x < $axis ? "left" : "right"}] 1
+        if {$net eq $first} {
+            lappend own [format %.3f $x]
+        } else {
+            lappend mirrored [format %.3f [expr {2.0 * $axis - $x}]]
+        }
+    }
+    if {[lsort -real $own] ne [lsort -real $mirrored]} {
+        error "becktile::mirror_levels: pins of $first and $second are not mirror images about x = $axis"
+    }
+    if {[dict size [dict get $sides $first]] == 2} {
+        return [list twist $first $second]
+    }
+    if {[dict exists $sides $first left]} {
+        return [list half $first $second]
+    }
+    return [list half $second $first]
+}
+
+# Levels of a channel whose pins are mirror images about AXIS, bottom
+# first, each {net on the left, net on the right}. SHIELD runs at the bottom
+# and the top, and on both sides of every clock of CLOCKS; the other single
+# nets run full width above the bottom shield. The pins of SHIELD join the
+# bottom level. The PAIRS follow in their order, and an entry "shield" puts
+# a shield level between them. A pair whose nets keep to their own sides
+# shares one level. A pair whose nets cross the axis takes two levels and
+# changes level at the axis, so each net has the other's place on the far
+# side; a shield parts two such pairs, so their crossovers keep the metal3
+# spacing. The shields above the bottom are named SHIELD:1, SHIELD:2 and so
+# on.
+proc becktile::mirror_levels {pins routed pairs clocks shield axis} {
+    set present [channel_tracks $pins $routed]
+    set groups {}
+    set paired {}
+    foreach pair $pairs {
+        if {$pair eq "shield"} {
+            lappend groups shield
+            continue
+        }
+        lassign $pair first second
+        if {$first in $present && $second in $present} {
+            lassign [PairKind $pins $first $second $axis] kind left right
+            if {$kind eq "twist"} {
+                lappend groups [list [list $left $right] [list $right $left]]
+            } else {
+                lappend groups [list [list $left $right]]
+            }
+            lappend paired $first $second
+        }
+    }
+
+    # the shield net itself runs at the bottom
+    set levels [list [list $shield $shield]]
+    set count 0
+    foreach net $present {
+        if {$net ne $shield && $net ni $paired && $net ni $clocks} {
+            lappend levels [list $net $net]
+        }
+    }
+    foreach net $present {
+        if {$net in $clocks} {
+            if {![IsShield [lindex $levels end 0] $shield]} {
+                lappend levels [list $shield:[incr count] $shield:$count]
+            }
+            lappend levels [list $net $net] [list $shield:[incr count] $shield:$count]
+        }
+    }
+    set twisted 0
+    foreach group $groups {
+        set twist [expr {[llength $group] == 2}]
+        if {$group eq "shield" || ($twist && $twisted)} {
+            if {![IsShield [lindex $levels end 0] $shield]} {
+                lappend levels [list $shield:[incr count] $shield:$count]
+            }
+        }
+        if {$group ne "shield"} {
+            lappend levels {*}$group
+        }
+        set twisted $twist
+    }
+    if {![IsShield [lindex $levels end 0] $shield]} {
+        lappend levels [list $shield:[incr count] $shield:$count]
+    }
+    return $levels
+}
+
+proc becktile::IsShield {net shield} {
+    return [expr {$net eq $shield || [string match $shield:* $net]}]
+}
+
+# The x of each pin of NET on SIDE of AXIS (left, right or both), with a
+# metal1 stub from the row's top edge Y up to the track at TY and a via1.
+proc becktile::PinStubs {y ty pins net side axis} {
     variable wire
-    set half_stub  [expr {[dict get $wire stub] / 2.0}]
-    set half_via   [expr {[dict get $wire via1] / 2.0}]
+    set half_stub [expr {[dict get $wire stub] / 2.0}]
+    set half_via  [expr {[dict get $wire via1] / 2.0}]
+    set xs {}
+    foreach pin $pins {
+        lassign $pin pin_net x
+        if {$pin_net ne $net || ($side eq "left" && $x > $axis) || ($side eq "right" && $x < $axis)} {
+            continue
+        }
+        lappend xs $x
+        rect m1 [expr {$x - $half_stub}] [expr {$y - 0.1}] [expr {$x + $half_stub}] \
+            [expr {$ty + $half_via + 0.04}]
+        rect via1 [expr {$x - $half_via}] [expr {$ty - $half_via}] [expr {$x + $half_via}] \
+            [expr {$ty + $half_via}]
+    }
+    return $xs
+}
+
+# A metal2 track at TY over XS, 0.2 um past the outermost.
+proc becktile::Track {net xs ty} {
+    variable wire
+    if {[llength $xs] == 0} {
+        error "becktile::mirror_channel: net $net has a track and nothing to join"
+    }
     set half_track [expr {[dict get $wire track] / 2.0}]
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - $half_track}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + $half_track}]
+}
+
+# Crossover at AXIS of a twisted pair on the levels at LOW and HIGH: FIRST
+# climbs from LOW on the left to HIGH on the right over a metal3 bridge,
+# SECOND drops from HIGH to LOW in metal2 on the axis.
+proc becktile::Crossover {axis low high} {
+    variable wire
+    set offset     [dict get $wire cross_offset]
+    set half_riser [expr {[dict get $wire riser] / 2.0}]
+    set half_track [expr {[dict get $wire track] / 2.0}]
+    set x1 [expr {$axis - $offset}]
+    set x2 [expr {$axis + $offset}]
+    rect m3 [expr {$x1 - $half_riser}] [expr {$low - $half_riser}] [expr {$x1 + $half_riser}] \
+        [expr {$high + $half_riser}]
+    rect m3 [expr {$x1 - $half_riser}] [expr {$high - $half_riser}] [expr {$x2 + $half_riser}] \
+        [expr {$high + $half_riser}]
+    foreach {x y} [list $x1 $low $x2 $high] {
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+    rect m2 [expr {$axis - $half_track}] [expr {$low - $half_track}] [expr {$axis + $half_track}] \
+        [expr {$high + $half_track}]
+}
+
+# Wires one mirrored channel (LEVELS from becktile::mirror_levels) above a
+# row whose top edge is at Y. Each piece runs over its pins on its side of
+# AXIS and on to the x in ENDS(net) on that side (a riser or a ring side).
+# Returns a dict net -> side -> track centre y.
+proc becktile::mirror_channel {y pins levels ends axis} {
+    variable wire
+    set offset [dict get $wire cross_offset]
     set centres [dict create]
     set k 0
-    foreach net $tracks {
+    foreach level $levels {
+        lassign $level left right
         set ty [track_centre $y $k]
-        dict set centres $net $ty
-        set xs {}
-        foreach pin $pins {
-            lassign $pin pin_net x
-            if {$pin_net ne $net} {
-                continue
+        if {$left eq $right} {
+            set xs [PinStubs $y $ty $pins $left both $axis]
+            if {[dict exists $ends $left]} {
+                lappend xs {*}[dict get $ends $left]
             }
-            lappend xs $x
-            rect m1 [expr {$x - $half_stub}] [expr {$y - 0.1}] [expr {$x + $half_stub}] \
-                [expr {$ty + $half_via + 0.04}]
-            rect via1 [expr {$x - $half_via}] [expr {$ty - $half_via}] [expr {$x + $half_via}] \
-                [expr {$ty + $half_via}]
+            Track $left $xs $ty
+            dict set centres $left left $ty
+            dict set centres $left right $ty
+            incr k
+            continue
         }
-        if {[dict exists $ends $net]} {
-            lappend xs [dict get $ends $net]
+
+        # twisted pairs: the lower level leads, the upper follows
+        set lower [expr {[lindex $levels [expr {$k + 1}]] eq [list $right $left]}]
+        set upper [expr {$k > 0 && [lindex $levels [expr {$k - 1}]] eq [list $right $left]}]
+        foreach net [list $left $right] side {left right} sign {-1 1} {
+            set xs [PinStubs $y $ty $pins $net $side $axis]
+            foreach x $xs {
+                if {($lower || $upper) && abs($x - $axis) < $offset + 0.4} {
+                    error "becktile::mirror_channel: a pin of $net at x = $x is too near the\
+                        crossover at x = $axis"
+                }
+            }
+            if {[dict exists $ends $net]} {
+                foreach x [dict get $ends $net] {
+                    if {($side eq "left") == ($x < $axis)} {
+                        lappend xs $x
+                    }
+                }
+            }
+            if {($lower && $side eq "left") || ($upper && $side eq "right")} {
+                lappend xs [expr {$axis + $sign * $offset}]
+            } elseif {$lower || $upper} {
+                lappend xs $axis
+            }
+            Track $net $xs $ty
+            dict set centres $net $side $ty
         }
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$ty - $half_track}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$ty + $half_track}]
+        if {$lower} {
+            Crossover $axis $ty [track_centre $y [expr {$k + 1}]]
+        }
         incr k
     }
     return $centres

@@ -1,0 +1,75 @@
+# ---------------------------------------------------------------------------
+# test_comparator_bench.py    offset search on a behavioural comparator
+# ---------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+DECK = ROOT / "benches" / "comparator.sp"
+
+# Stand-in for the comparator, for these tests only: while CLK is high, OUT
+# goes high when inp - inn exceeds VOS, and it is low otherwise. The latch
+# nodes follow the outputs inverted.
+STAND_IN = """
+.param vdd=1.8
+.subckt comparator inp inn clk out outb VDD VSS vos=0
+Bout out 0 V = 0.25 * {vdd} * (1 + tanh(40 * (v(clk) - {vdd} / 2))) * (1 + tanh(1e5 * (v(inp) - v(inn) - {vos})))
+Boutb outb 0 V = {vdd} - v(out)
+Bleft left 0 V = {vdd} - v(out)
+Bright right 0 V = {vdd} - v(outb)
+.ends
+"""
+
+
+def run_deck(tmp_path, vos=None, stuck=False):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    lines = DECK.read_text().splitlines()
+    stand_in = STAND_IN
+    if stuck:
+        stand_in = stand_in.replace("Bout out 0 V = ", "Bout out 0 V = 0 * ")
+    deck = [lines[0], stand_in] + lines[1:]
+    text = "\n".join(deck) + "\n"
+    text = text.replace("Xdut inp inn clk out outb VDD VSS comparator",
+                        f"Xdut inp inn clk out outb VDD VSS comparator vos={vos or 0}")
+    path = tmp_path / "bench.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    return result.stdout + result.stderr
+
+
+def figure(output, name):
+    match = re.search(rf"^{name} = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)
+    return float(match.group(1)) if match else None
+
+
+@pytest.mark.parametrize("vos", [0.005, -0.0123, 0.1734])
+def test_search_finds_a_known_offset(tmp_path, vos):
+    output = run_deck(tmp_path, vos)
+    assert figure(output, "offset_mv") == pytest.approx(vos * 1000, abs=0.1), output
+    assert figure(output, "memory_mv") == pytest.approx(0.0, abs=0.1)
+
+
+def test_decision_time_and_charge_are_printed(tmp_path):
+    output = run_deck(tmp_path, 0.002)
+    assert figure(output, "decision_ns") is not None, output
+    assert figure(output, "charge_fc") is not None, output
+
+
+@pytest.mark.parametrize("vos", [0.21, -0.21])
+def test_search_that_brackets_nothing_prints_no_offset(tmp_path, vos):
+    output = run_deck(tmp_path, vos)
+    assert figure(output, "offset_mv") is None
+    assert "search bracketed nothing" in output
+
+
+def test_comparator_that_never_decides_gives_no_figures(tmp_path):
+    output = run_deck(tmp_path, 0.0, stuck=True)
+    assert figure(output, "offset_mv") is None
+    assert figure(output, "decision_ns") is None

@@ -17,12 +17,13 @@ Two commands build and check the project from a clean clone.
 | `make` | builds every layout and netlist from source into `build/` |
 | `make test` | runs the own tests and layout checks, then `signoff run signoff/sar_core.toml`, then prints `signoff/pending` |
 
-`make sizing` chooses the unit capacitor and writes it to `design/params.tcl`
-and `design/params.spice`, and `make switch-study` runs the study of the
-bottom-plate switch and the top-plate reset in `doc/switch_study`. `make check-layout` runs the own layout checks alone: every MOS gate of the
-comparator inside a closed guard ring of its kind, and every metal4 shape of
-the array's top plate over the grounded metal3 shield, apart from the stub
-necks and the exit cell. The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, xschem, Tcl 8.6,
+`make sizing` chooses the unit capacitor and the comparator's input pair and
+writes them to `design/params.tcl` and `design/params.spice`, and `make switch-study` runs the study of the
+bottom-plate switch and the top-plate reset in `doc/switch_study`. `make check-layout` runs the own layout checks alone: every coupling of the
+extracted comparator that matters for its offset equal to its mirror image
+within 10 % or 0.2 fF, every MOS gate of the comparator inside a closed guard
+ring of its kind, and every metal4 shape of the array's top plate over the
+grounded metal3 shield, apart from the stub necks and the exit cell. The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, xschem, Tcl 8.6,
 Python 3 with the packages in `requirements.txt`, the sky130A PDK under
 `PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the packages
 and checks that the tools are present.

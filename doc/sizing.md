@@ -109,3 +109,49 @@ unit and its two parasitics from three single-unit charges and divides each
 transition's energy by the model's value for the same capacitances. At tt_1v80_27c
 (`signoff sim signoff/sar_core.toml energy2b --corner tt_1v80_27c`) the ratios are
 1.0006 (MSB test), 0.9995 (up), 1.0013 (conventional down) and 1.0006 (split down).
+
+## 4 Comparator input pair
+
+The input pair is the smallest that keeps the comparator's input-referred noise under
+0.6 mV rms and its offset (|mean| + 3 sigma) under 12 mV at ss_1v62_m40c, with margin
+to the specification's 0.25 LSB and 20 mV for the wiring and the latch.
+`sizing/comparator.py` replaces the pair of the comparator schematic by each candidate
+(fingers of 2 um per side, L of 0.5 um or 1.0 um) and runs one ngspice deck per
+candidate and corner. The transient gives the integration time, from `clk_i` crossing
+VDD/2 until the cross-coupled NMOS reach their threshold, and the bias at its middle.
+The deck then holds `x`, `y`, `left`, `right` and `tail` at those voltages and runs
+`.noise` with the differential drain current as output. The noise is
+sqrt(S / (2 t_int)) with S the input-referred density at 100 MHz. The offset sigma
+comes from the threshold mismatch that the kit's combined models apply to
+`sky130_fd_pr__nfet_01v8` (3.356 mV um with its geometry factor, read from
+`models_global.spice` and `models_fet.spice`). Those models carry no current-factor
+mismatch for this device, and the script reads that from the file too.
+
+The table below is the output of `python3 sizing/comparator.py` at ss_1v62_m40c
+(`make sizing` writes the choice). The offset columns hold at every corner, because
+the threshold mismatch does not depend on it.
+
+| fingers a side | W a side (um) | L (um) | t_int (ns) | gm a side (uS) | noise (mV rms) | sigma (mV) | mean + 3 sigma (mV) | meets |
+|---|---|---|---|---|---|---|---|---|
+| 2 | 4 | 0.5 | 0.662 | 217 | 0.445 | 4.312 | 12.94 | no |
+| 4 | 8 | 0.5 | 0.638 | 366 | 0.340 | 3.049 | 9.15 | yes |
+| 2 | 4 | 1.0 | 0.767 | 171 | 0.464 | 2.799 | 8.40 | yes |
+| 6 | 12 | 0.5 | 0.662 | 488 | 0.284 | 2.490 | 7.47 | yes |
+| 8 | 16 | 0.5 | 0.696 | 595 | 0.247 | 2.156 | 6.47 | yes |
+| 4 | 8 | 1.0 | 0.736 | 302 | 0.352 | 1.979 | 5.94 | yes |
+
+Four fingers of 2 um by 0.5 um a side and two of 2 um by 1.0 um tie at 4 um2 of gate.
+The tie goes to the drawn length, so the nfet_pair cell serves unchanged and the pair
+grows from two fingers a side to four (`ABBABAAB`). The other pair would also miss the
+noise target at tt_1v80_27c (0.690 mV), where the integration is shorter. A Monte
+Carlo of the chosen pair with its bias frozen at ss_1v62_m40c (100 samples, seeds
+20261224 to 20261323) gives 2.748 mV sigma, with the prediction of 3.049 mV inside
+its 95 % interval of 2.41 mV to 3.19 mV.
+
+The noise rises at the fast corners, because the integration is shorter. The
+script's table at the other corners gives 0.508 mV at tt_1v80_27c and 0.704 mV at
+ff_1v98_125c for the chosen pair. The ff figure misses the 0.6 mV design target and
+stays far inside the specification's limit, which is 1.6 mV at ff_1v98_125c with the
+array's attenuation. On the extracted comparator the `noise` bench measures less at
+every corner (`doc/comparator_study/results.md`), because the wiring of `clk_i`
+slows the clock edge and lengthens the integration.
