@@ -7,15 +7,14 @@ comparator: input offset by a binary search while strobing
 * end of the clock's high phase: left below right is a high decision. The
 * SR latch would keep the previous answer for a trial that has not resolved
 * by then, which looks like memory.
+*
 * Each trial strobes twice: the first decision is forced by the history
 * input, the second is made on the trial input. A coarse search after a
-* 400 mV history finds the flip point to 6.3 mV; two fine searches to
-* 0.06 mV then follow a high and a low decision forced 30 mV either side of
-* it. The
+* 400 mV history finds the flip point to 6.3 mV, so that the fault of a
+* half-width input device is measured too. Two fine searches to 0.06 mV
+* then follow a high and a low decision forced 30 mV either side of it. The
 * offset is the mean of the fine flip points and the memory the magnitude
-* of their difference. A 400 mV history leaves the floating tail node at a
-* voltage that depends on its sign, which shifts the next flip point by
-* about a millivolt, so it is kept out of the fine searches.
+* of their difference.
 
 .param vd=0 vh=0.4
 Vdd VDD 0 {vdd}

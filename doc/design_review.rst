@@ -74,8 +74,14 @@ review. The S, C and T rows name the study or run that made each figure.
      - serious
      - CLK is the inverse of the register clock, so the DAC has half a
        period (5 us).
-     - Open. ``settle`` and ``carry`` benches (``sar_core:spec:settle``,
-       ``sar_core:spec:carry``).
+     - ``benches/sar_logic.spice`` changes the word on the rising edge of
+       its clock and drives CLK as its inverse; ``tests/test_sar_logic.py``
+       converts fixed inputs in both modes with a behavioural comparator.
+       ``settle/schematic`` holds the row at every corner (15 ns at most,
+       ss_1v62_m40c) with the final value taken after a 50 us hold, and
+       ``tests/test_settle_bench.py`` fails a DAC with a 1.5 us time
+       constant. ``carry`` is open (``sar_core:spec:carry``), and the
+       extracted core waits for its layout (``sar_core:spec:settle``).
    * - R5
      - Transistor-level ramps, a 64-point FFT and both-mode energy runs at
        four corners take hours against a 60-minute CI.
@@ -85,7 +91,15 @@ review. The S, C and T rows name the study or run that made each figure.
      - Partly. CI time is measured for each change. With ``cdac`` and
        ``comparator`` drawn and no bench, ``bash .ci/run`` on a clean clone
        of main took 52 s on an 8-core machine (clean-clone run of commit
-       8c1c388).
+       8c1c388). One transistor-level conversion of the schematic core,
+       whose top plate is a single node, with the XSPICE register took
+       23.9 s at tt_1v80_27c, 21.4 s at ss_1v62_m40c, 23.9 s at
+       ss_1v62_125c and 21.9 s at ff_1v98_125c (``benches/current.sp``
+       under signoff's start-up file, ngspice alone on one core each), so
+       ``current`` and ``settle`` are given 10 minutes each, which leaves
+       room for the extracted core. Its code, 128 for VIN = 128.37/256 VREF, equals the
+       code of the behavioural loop in ``sizing/sar_model.py`` for the same
+       input and weights at every corner.
    * - R6
      - An NMOS-only top-plate reset lets ``top`` reach 2.43 V at
        ss_1v62_m40c on a full-scale VIN step and fall below VSS on a falling
@@ -154,7 +168,10 @@ review. The S, C and T rows name the study or run that made each figure.
        code 127.
      - minor
      - The sub dummy switches with the SUB group in conventional mode.
-     - Open. XSPICE register model, not written.
+     - ``benches/sar_logic.spice`` drives SUBD with the SUB group in
+       conventional mode, and ``tests/test_sar_logic.py`` converts codes
+       0, 1, 99, 127, 128, 170, 254 and 255 in both modes with a
+       behavioural array and comparator, each to its own code.
    * - M4
      - The top net must drop through via3 to the comparator over top-net
        metal3, so a plain shield rule fails a clean layout.
@@ -202,8 +219,11 @@ review. The S, C and T rows name the study or run that made each figure.
      - MAIN all low and SUB all high are set while SAMPLE is high, settled
        before SAMPLE falls. Rows ``rail_alternation_shift`` and
        ``rail_alternation_excursion`` convert VIN at VREF and 0 in turn.
-     - Open. The register model and the ``alternate`` bench are not written
-       (``sar_core:spec:rail_alternation_*``). Figures from
+     - Partly. ``benches/sar_logic.spice`` sets MAIN all low and SUB all
+       high at the edge that starts tracking, a whole period before SAMPLE
+       falls, and ``tests/test_sar_logic.py`` checks that SAMPLE_TOP and
+       SAMPLE are high through both tracking periods. The ``alternate``
+       bench is not written (``sar_core:spec:rail_alternation_*``). Figures from
        ``doc/review_study`` (``gen_case2.sh``, results in its
        ``results.md``).
    * - S3

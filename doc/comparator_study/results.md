@@ -80,13 +80,10 @@ Three choices of the bench came from measurement.
   by the end of the high phase left `out` at the history's answer, which
   showed as 0.7 mV of memory at ss_1v62_m40c. Read from `left` and `right`,
   the memory is under 0.12 mV at every corner.
-- With a 400 mV history the flip point moved by about 1.4 mV at tt_1v80_27c
-  (one sample, -0.68 mV against -2.05 mV with a 30 mV history). During reset
-  the tail node floats at a voltage set by the larger input less a threshold,
-  so the first moments of the next decision depend on the previous input. In
-  the converter the previous input can be as far off as the MSB step, so this
-  dependence is a finding of the comparator as drawn, and only the fine
-  searches, which keep it out, set `offset_mv` and `memory_mv`.
+- The fine searches force the previous decision with 30 mV. Forced with
+  400 mV instead, the first three samples at tt_1v80_27c gave the same
+  offsets to 0.001 mV (ngspice on the bench's decks under signoff's
+  start-up file).
 - The comparator is extracted with capacitance only. At tt_1v80_27c without
   mismatch, the RC extraction gives the same offset (0.166 mV) and a 5 %
   longer decision (7.42 ns against 7.04 ns), at seven times the run time
