@@ -8,6 +8,14 @@ current: average supply current of one conversion at 10 kS/s
 * the cycle once, from the second tracking period to the first of the next
 * conversion. A replica comparator with its own supply, fed a copy of top,
 * gives the comparator's share without loading top.
+*
+* The supply currents are integrated with Gear's method. Under the default
+* trapezoidal rule the currents from VDD and the replica's supply rang by
+* about 20 uA from one time point to the next in the held state at
+* ss_1v62_125c (the mean of the core's three supplies is near 1.4 nA), and
+* the integrals read that ringing at the window edges: the held-state
+* leakage came out as 0.47 uA there and below zero at tt_1v80_27c
+* (doc/core_study/results.md).
 .include $ROOT/benches/sar_logic.spice
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -27,6 +35,8 @@ Xdut VDD VSS VREF VCM VIN SAMPLE_TOP SAMPLE MAIN6 MAIN5 MAIN4 MAIN3 MAIN2 MAIN1 
 Vdd_replica VDD_REPLICA 0 {vdd}
 Etop_copy TOP_COPY 0 xdut.top 0 1
 Xreplica VCM TOP_COPY CLK REPLICA_OUT REPLICA_OUTB VDD_REPLICA VSS comparator
+
+.option method=gear
 
 .control
 tran 20n 106u 0 50n

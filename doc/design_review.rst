@@ -88,18 +88,23 @@ review. The S, C and T rows name the study or run that made each figure.
      - serious
      - One conversion per corner in CI, short forms of ``fft`` and
        ``energy``, full forms outside CI, ``minutes`` set from measured times.
-     - Partly. CI time is measured for each change. With ``cdac`` and
-       ``comparator`` drawn and no bench, ``bash .ci/run`` on a clean clone
-       of main took 52 s on an 8-core machine (clean-clone run of commit
-       8c1c388). One transistor-level conversion of the schematic core,
-       whose top plate is a single node, with the XSPICE register took
+     - Partly. CI time is measured for each change. With six cells signed
+       off, the ``settle`` and ``current`` benches on the schematic core and
+       four faults, ``bash .ci/run`` on a clean clone of main took 1,759 s
+       pinned to two cores (clean-clone run of commit 738e922), 957 s of it
+       in the fault runs. One transistor-level conversion of the schematic
+       core, whose top plate is a single node, with the XSPICE register took
        23.9 s at tt_1v80_27c, 21.4 s at ss_1v62_m40c, 23.9 s at
        ss_1v62_125c and 21.9 s at ff_1v98_125c (``benches/current.sp``
        under signoff's start-up file, ngspice alone on one core each), so
        ``current`` and ``settle`` are given 10 minutes each, which leaves
-       room for the extracted core. Its code, 128 for VIN = 128.37/256 VREF, equals the
-       code of the behavioural loop in ``sizing/sar_model.py`` for the same
-       input and weights at every corner.
+       room for the extracted core. With Gear's method, which
+       ``benches/current.sp`` now uses (``doc/core_study/results.md``), the
+       ss_1v62_125c conversion took 30.7 s against 29.6 s with the
+       trapezoidal rule on the same core in one pair of runs. Its code, 128
+       for VIN = 128.37/256 VREF, equals the code of the behavioural loop in
+       ``sizing/sar_model.py`` for the same input and weights at every
+       corner.
    * - R6
      - An NMOS-only top-plate reset lets ``top`` reach 2.43 V at
        ss_1v62_m40c on a full-scale VIN step and fall below VSS on a falling
