@@ -73,8 +73,25 @@ to 883.7, so that bench keeps the default rule.
   the comparator (`doc/switch_study/results.md`, table 4); the core's
   1.41 nA and 13.6 nA lie inside those ranges.
 
-## 3 Not yet run
+## 3 Crossings
 
-The extracted core, inputs other than the one near mid-scale for `current`,
-and a settle run with VIN at VDD, where the first transition goes up, wait for
-the core layout.
+Both benches were run once on the schematic where the ranges of the
+specification cross, with `signoff sim doc/core_study/crossings.toml settle`
+and `signoff sim doc/core_study/crossings.toml current` on the commit that added
+this section. The corners of `crossings.toml` are those of the comparator's
+crossings.
+
+| crossing | `time_us` | `avg_ua` | `comparator_ua` | `leakage_ua` | code |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 0.0095 | 0.1221 | 0.0773 | 0.00059 | 128 |
+| ss_1v98_m40c, high passives | 0.0100 | 0.1406 | 0.0846 | 0.00073 | 128 |
+| ff_1v62_125c, low passives | 0.0079 | 0.1155 | 0.0727 | 0.01053 | 128 |
+| ss_1v62_m40c, low passives | 0.0102 | 0.1023 | 0.0671 | 0.00050 | 128 |
+
+Every crossing meets both rows with a wide margin, so none is added as a row.
+
+## 4 Not yet run
+
+The extracted core waits for the core layout. Inputs other than the one near
+mid-scale for `current`, and a settle run with VIN at VDD, where the first
+transition goes up, have not been run.
