@@ -34,6 +34,8 @@ def read_edges(path):
             values[match.group(1)] = float(match.group(2))
         except ValueError:
             raise BenchError(f"{path}: {match.group(1)} is {match.group(2)}")
+        if not np.isfinite(values[match.group(1)]):
+            raise BenchError(f"{path}: {match.group(1)} is {match.group(2)}")
     for name in ("msb_edge", "down_edge", "hold", "vcm"):
         if name not in values:
             raise BenchError(f"{path}: no value {name}")
@@ -50,6 +52,8 @@ def read_wave(path):
         raise BenchError(f"{path}: {error}")
     if data.shape[1] < 2 or data.shape[0] < 10:
         raise BenchError(f"{path}: not a waveform of time and v(top)")
+    if not np.all(np.isfinite(data[:, :2])):
+        raise BenchError(f"{path}: a time or v(top) that is not a number")
     return data[:, 0], data[:, 1]
 
 
@@ -60,6 +64,8 @@ def settling(time, top, edge, hold, band):
     if time[-1] < end:
         raise BenchError(f"the waveform ends at {time[-1]:.3g} s, before the hold ends at {end:.3g} s")
     final_window = (time >= end - FINAL_SPAN) & (time <= end)
+    if not np.any(final_window):
+        raise BenchError(f"no point of the waveform in the last {FINAL_SPAN:.3g} s of the hold")
     final = float(np.mean(top[final_window]))
     inside = (time >= edge) & (time < end)
     outside = np.nonzero(inside & (np.abs(top - final) > band))[0]

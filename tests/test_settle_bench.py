@@ -115,3 +115,27 @@ def test_dac_that_does_not_move_fails():
     time = np.arange(0, 106e-6, 1e-8)
     with pytest.raises(settle.BenchError, match="did not move"):
         settle.figures(edges(), time, np.full_like(time, VCM))
+
+
+# a NaN in v(top) once compared as inside every band, so a slow DAC passed
+def test_waveform_with_a_nan_fails(tmp_path):
+    time, top = waveform(1.5e-6, 10e-9)
+    top[(time > MSB_EDGE) & (time < 20e-6)] = np.nan
+    write(tmp_path, time, top)
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "not a number" in result.stderr
+
+
+def test_edge_that_is_nan_fails(tmp_path):
+    write(tmp_path, *waveform(0.1e-6, 0.1e-6),
+          edge_text="msb_edge = nan\ndown_edge = 55.02e-6\nhold = 50e-6\nvcm = 0.9\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0 and "msb_edge is nan" in result.stderr
+
+
+def test_hold_end_without_points_fails():
+    time, top = waveform(0.1e-6, 0.1e-6)
+    end = MSB_EDGE + HOLD
+    keep = (time < end - 0.6e-6) | (time > end + 0.1e-6)
+    with pytest.raises(settle.BenchError, match="no point of the waveform"):
+        settle.figures(edges(), time[keep], top[keep])

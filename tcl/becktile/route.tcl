@@ -13,6 +13,7 @@ namespace eval becktile {
     variable wire [dict create \
         stub        0.30 \
         via1        0.26 \
+        via2        0.28 \
         track       0.28 \
         track_pitch 0.42 \
         track_base  0.50 \
@@ -283,6 +284,7 @@ proc becktile::Crossover {axis low high} {
     set offset     [dict get $wire cross_offset]
     set half_riser [expr {[dict get $wire riser] / 2.0}]
     set half_track [expr {[dict get $wire track] / 2.0}]
+    set half_via   [expr {[dict get $wire via2] / 2.0}]
     set x1 [expr {$axis - $offset}]
     set x2 [expr {$axis + $offset}]
     rect m3 [expr {$x1 - $half_riser}] [expr {$low - $half_riser}] [expr {$x1 + $half_riser}] \
@@ -290,7 +292,8 @@ proc becktile::Crossover {axis low high} {
     rect m3 [expr {$x1 - $half_riser}] [expr {$high - $half_riser}] [expr {$x2 + $half_riser}] \
         [expr {$high + $half_riser}]
     foreach {x y} [list $x1 $low $x2 $high] {
-        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        rect via2 [expr {$x - $half_via}] [expr {$y - $half_via}] [expr {$x + $half_via}] \
+            [expr {$y + $half_via}]
     }
     rect m2 [expr {$axis - $half_track}] [expr {$low - $half_track}] [expr {$axis + $half_track}] \
         [expr {$high + $half_track}]
@@ -359,11 +362,13 @@ proc becktile::mirror_channel {y pins levels ends axis} {
 proc becktile::riser {x ys} {
     variable wire
     set width [dict get $wire riser]
+    set half_via [expr {[dict get $wire via2] / 2.0}]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     rect m3 $x $y1 [expr {$x + $width}] $y2
     foreach y $ys {
-        rect via2 [expr {$x + 0.06}] [expr {$y - 0.14}] [expr {$x + $width - 0.06}] [expr {$y + 0.14}]
+        rect via2 [expr {$x + 0.06}] [expr {$y - $half_via}] [expr {$x + $width - 0.06}] \
+            [expr {$y + $half_via}]
     }
     return $y2
 }
