@@ -2,44 +2,56 @@ comparator: input offset by a binary search while strobing
 * ---------------------------------------------------------------------------
 * comparator.sp    offset, decision time, charge and decision memory
 * ---------------------------------------------------------------------------
-* The clock runs at 25 MHz, far faster than in the converter, which only
-* shortens the runs. A trial reads its decision from the latch nodes at the
-* end of the clock's high phase: left below right is a high decision. The
-* SR latch would keep the previous answer for a trial that has not resolved
-* by then, which looks like memory.
+* The clock runs with a 35 ns period, far faster than in the converter,
+* which only shortens the runs. The low phase stays near 20 ns, because a
+* 10 ns one left the precharge short and showed memory at ss_1v62_m40c.
+* A trial reads its decision from the latch nodes 7 ns after the clock
+* rises: left below right is a high decision. At ss_1v62_m40c the latch
+* nodes of a trial 0.03 mV from the flip point stand 4 mV apart by then
+* and only grow apart later. The SR latch would keep the previous answer
+* for a trial that has not resolved, which looks like memory, so it is not
+* read.
 *
-* Each trial strobes twice: the first decision is forced by the history
-* input, the second is made on the trial input. A coarse search after a
-* 400 mV history finds the flip point to 6.3 mV, so that the fault of a
-* half-width input device is measured too. Two fine searches to 0.06 mV
-* then follow a high and a low decision forced 30 mV either side of it. The
-* offset is the mean of the fine flip points and the memory the magnitude
-* of their difference.
+* A coarse search strobes once from the precharged state and finds the
+* flip point to 3.1 mV, so that the fault of a half-width input device is
+* measured too. Each trial of the two fine searches strobes twice: the
+* first decision is forced 30 mV to one side of the coarse flip point and
+* completes its high phase, the second is made on the trial input. They
+* find the flip point to 0.1 mV after a high and after a low decision.
+* The offset is the mean of the fine flip points and the memory the
+* magnitude of their difference. A memory of up to 1.6 mV keeps both flip
+* points inside the fine windows; more may leave one outside, and then no
+* offset is printed.
 
 .param vd=0 vh=0.4
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vinn inn 0 {vdd/2}
-Vinp inp 0 pwl(0 {vdd/2+vh} 40n {vdd/2+vh} 41n {vdd/2+vd})
-Vclk clk 0 pulse(0 {vdd} 10n 0.5n 0.5n 19.5n 40n)
+Vinp inp 0 pwl(0 {vdd/2+vh} 25n {vdd/2+vh} 26n {vdd/2+vd})
+Vclk clk 0 pulse(0 {vdd} 1n 0.5n 0.5n 14.5n 35n)
 Xdut inp inn clk out outb VDD VSS comparator
 Cout out 0 10f
 Coutb outb 0 10f
 
+* The RC netlist needs reltol=1e-4: at the default 1e-3 one sample at
+* tt_1v80_27c showed 1.17 mV of memory that is gone at 1e-4 and 1e-5 alike.
+* KLU solves the large RC netlist about four times faster.
+.option klu reltol=1e-4
+
 .control
 * values that must outlive each analysis's plot are kept in variables
-* coarse search, after a high decision forced by 400 mV
+* coarse search, one strobe from the precharged state
 set bracketed = 1
-alterparam vh = 0.4
 set lo = -0.2
 set hi = 0.2
-repeat 6
+repeat 7
   let mid = ($lo + $hi) / 2
+  alterparam vh = $&mid
   alterparam vd = $&mid
   reset
-  tran 0.2n 70n 0 1n
+  tran 0.2n 9n 0 1n
   let margin = v(xdut.right) - v(xdut.left)
-  meas tran decided find margin at=69n
+  meas tran decided find margin at=8.5n
   if decided > 0
     set hi = "$&mid"
   else
@@ -53,29 +65,45 @@ end
 set coarse = "$&coarse"
 
 * fine searches, after a high and after a low decision forced 30 mV from
-* the coarse flip point, each over 30 mV about it
+* the coarse flip point, each over 6.4 mV about it
 foreach side 1 -1
   let history = $coarse + $side * 0.03
   alterparam vh = $&history
-  let edge = $coarse - 0.015
+  let edge = $coarse - 0.0032
   set lo = "$&edge"
-  let edge = $coarse + 0.015
+  let edge = $coarse + 0.0032
   set hi = "$&edge"
-  repeat 9
+  set tested_lo = 0
+  set tested_hi = 0
+  repeat 6
     let mid = ($lo + $hi) / 2
     alterparam vd = $&mid
     reset
-    tran 0.2n 70n 0 1n
+    tran 0.2n 44n 0 1n
     let margin = v(xdut.right) - v(xdut.left)
-  meas tran decided find margin at=69n
+    meas tran decided find margin at=43.5n
     if decided > 0
       set hi = "$&mid"
+      set margin_hi = "$&decided"
+      set tested_hi = 1
     else
       set lo = "$&mid"
+      set margin_lo = "$&decided"
+      set tested_lo = 1
     end
   end
+
+  * The latch nodes still part in proportion to the input 7 ns after the
+  * clock rises at the slow corners, so the flip point is interpolated
+  * between the last trials on either side. Where they have already
+  * resolved, this gives the middle of the 0.1 mV bracket.
   let flip = ($lo + $hi) / 2
-  if abs(flip - $coarse) > 0.0149
+  if $tested_lo = 1
+    if $tested_hi = 1
+      let flip = $lo + ($hi - $lo) * $margin_lo / ($margin_lo - $margin_hi)
+    end
+  end
+  if abs(flip - $coarse) > 0.0031
     set bracketed = 0
   end
   if $side > 0
@@ -95,11 +123,11 @@ let history = $offset / 1000 - 0.03
 alterparam vh = $&history
 alterparam vd = $&trial
 reset
-tran 0.1n 90n 0 0.2n
+tran 0.1n 71n 0 1n
 let half = v(vdd)[0] / 2
-meas tran delay trig v(clk) val=$&half td=45n rise=1 targ v(out) val=$&half td=45n rise=1
+meas tran delay trig v(clk) val=$&half td=30n rise=1 targ v(out) val=$&half td=30n rise=1
 let supply = -i(Vdd)
-meas tran charge integ supply from=50n to=90n
+meas tran charge integ supply from=36n to=71n
 let decision_ns = delay * 1e9
 let charge_fc = charge * 1e15
 if $bracketed = 1

@@ -104,7 +104,14 @@ review. The S, C and T rows name the study or run that made each figure.
        trapezoidal rule on the same core in one pair of runs. Its code, 128
        for VIN = 128.37/256 VREF, equals the code of the behavioural loop in
        ``sizing/sar_model.py`` for the same input and weights at every
-       corner.
+       corner. The two largest lines of the plan's CI allocation, the offset
+       runs and their repeat under ``input_half_width``, were measured on the
+       comparator's RC netlist: one offset run at tt_1v80_27c without
+       mismatch takes 14.6 CPU-s with ``reltol=1e-4`` and KLU (5.4 CPU-s on
+       the capacitance-only netlist, and 50.8 CPU-s for the earlier form of
+       the bench on the RC netlist), so each line of 160 runs comes to about
+       2,300 CPU-s against its allocation of 1,000
+       (``doc/comparator_study/results.md`` section 2).
    * - R6
      - An NMOS-only top-plate reset lets ``top`` reach 2.43 V at
        ss_1v62_m40c on a full-scale VIN step and fall below VSS on a falling
@@ -306,6 +313,8 @@ review. The S, C and T rows name the study or run that made each figure.
      - ``make check-layout`` runs ``checks/coupling.py`` on the extracted
        comparator (``tests/test_coupling_check.py`` tests the check);
        ``clk_i`` to ``left`` and ``right`` is now 1.032 fF and 0.999 fF.
-       The row ``offset`` holds at every corner with 9.3 mV at most and
-       -0.4 mV mean (``doc/comparator_study/results.md``), and the fault
-       ``input_half_width`` must fail it.
+       On the RC-extracted comparator the row ``offset`` holds at every
+       corner with 9.2 mV at most and -0.4 mV mean, and the memory is
+       0.07 mV at most (``signoff sim signoff/sar_core.toml comparator
+       --samples 40``, ``doc/comparator_study/results.md``). The fault
+       ``input_half_width`` must fail it (+72.0 mV at tt_1v80_27c).

@@ -14,29 +14,40 @@ DECK = ROOT / "benches" / "comparator.sp"
 
 # Stand-in for the comparator, for these tests only: while CLK is high, OUT
 # goes high when inp - inn exceeds VOS, and it is low otherwise. The latch
-# nodes follow the outputs inverted.
+# nodes part as tanh(GAIN * input), so a low GAIN leaves them in proportion
+# to the input at the bench's reading and a high one saturates them. MEM
+# samples the decision late in each high phase, after the bench's reading,
+# and moves the threshold, so the flip points after a high and after a low
+# decision lie HYS apart.
 STAND_IN = """
 .param vdd=1.8
-.subckt comparator inp inn clk out outb VDD VSS vos=0
-Bout out 0 V = 0.25 * {vdd} * (1 + tanh(40 * (v(clk) - {vdd} / 2))) * (1 + tanh(1e5 * (v(inp) - v(inn) - {vos})))
+.subckt comparator inp inn clk out outb VDD VSS vos=0 hys=0 gain=1e5
+Bsense sense 0 V = v(inp) - v(inn) - {vos} + {hys} * (v(mem) / {vdd} - 0.5)
+Bdecision decision 0 V = 0.5 * {vdd} * (1 + tanh(1e5 * v(sense)))
+Bout out 0 V = 0.5 * (1 + tanh(40 * (v(clk) - {vdd} / 2))) * v(decision)
 Boutb outb 0 V = {vdd} - v(out)
-Bleft left 0 V = {vdd} - v(out)
-Bright right 0 V = {vdd} - v(outb)
+Bleft left 0 V = 0.5 * {vdd} * (1 - 0.5 * (1 + tanh(40 * (v(clk) - {vdd} / 2))) * tanh({gain} * v(sense)))
+Bright right 0 V = {vdd} - v(left)
+Vlate late 0 pulse(0 {vdd} 11n 0.1n 0.1n 4n 35n)
+Smem decision mem late 0 hold
+Cmem mem 0 1p
+.model hold sw vt={vdd/2} vh=0.1 ron=1k roff=1e15
 .ends
 """
 
 
-def run_deck(tmp_path, vos=None, stuck=False):
+def run_deck(tmp_path, vos=None, stuck=False, hys=0.0, gain=1e5):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     lines = DECK.read_text().splitlines()
     stand_in = STAND_IN
     if stuck:
         stand_in = stand_in.replace("Bout out 0 V = ", "Bout out 0 V = 0 * ")
+        stand_in = stand_in.replace("Bleft left 0 V = ", "Bleft left 0 V = {vdd} + 0 * ")
     deck = [lines[0], stand_in] + lines[1:]
     text = "\n".join(deck) + "\n"
     text = text.replace("Xdut inp inn clk out outb VDD VSS comparator",
-                        f"Xdut inp inn clk out outb VDD VSS comparator vos={vos or 0}")
+                        f"Xdut inp inn clk out outb VDD VSS comparator vos={vos or 0} hys={hys} gain={gain}")
     path = tmp_path / "bench.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
@@ -73,3 +84,25 @@ def test_comparator_that_never_decides_gives_no_figures(tmp_path):
     output = run_deck(tmp_path, 0.0, stuck=True)
     assert figure(output, "offset_mv") is None
     assert figure(output, "decision_ns") is None
+
+
+@pytest.mark.parametrize("hys", [0.0008, 0.0015])
+def test_memory_is_the_distance_between_flip_points(tmp_path, hys):
+    output = run_deck(tmp_path, 0.0037, hys=hys, gain=2000)
+    assert figure(output, "memory_mv") == pytest.approx(hys * 1000, abs=0.01), output
+    assert figure(output, "offset_mv") == pytest.approx(3.7, abs=0.01)
+
+
+@pytest.mark.parametrize("hys", [0.0008, 0.0015])
+def test_saturated_latch_nodes_give_the_middle_of_the_bracket(tmp_path, hys):
+    # each flip point lies within half the 0.1 mV bracket
+    output = run_deck(tmp_path, 0.0037, hys=hys)
+    assert figure(output, "memory_mv") == pytest.approx(hys * 1000, abs=0.1001), output
+    assert figure(output, "offset_mv") == pytest.approx(3.7, abs=0.05)
+
+
+def test_memory_beyond_the_fine_window_prints_no_offset(tmp_path):
+    output = run_deck(tmp_path, 0.0037, hys=0.012)
+    assert figure(output, "offset_mv") is None
+    assert figure(output, "memory_mv") is None
+    assert "search bracketed nothing" in output

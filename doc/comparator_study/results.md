@@ -53,45 +53,89 @@ that put `x` beside `out` gave 6.9 fF between them.
 ## 2 Offset, memory, decision time and charge
 
 The `comparator` bench searches the differential input around VDD/2 while the
-clock strobes at 25 MHz. A coarse search after a 400 mV history finds the flip
-point to 6.3 mV, and two fine searches to 0.06 mV follow a high and a low
-decision forced 30 mV either side of it. Each trial reads its decision from
-the latch nodes at the end of the high phase. The figures below are from
-`signoff sim signoff/sar_core.toml comparator` (40 samples at each corner,
-extracted comparator with `parasitics = "c"`).
+clock strobes with a 35 ns period. A coarse search strobes once from the
+precharged state and finds the flip point to 3.1 mV. Two fine searches of six
+trials then follow a high and a low decision forced 30 mV either side of it,
+each trial reading its decision from the latch nodes 7 ns after the clock
+rises, and the flip point is interpolated between the last trials on either
+side from the parting of the latch nodes. The figures below are from
+`signoff sim signoff/sar_core.toml comparator --samples 40` on the extracted
+comparator with `parasitics = "rc"`, beside the figures of the same bench in
+its earlier form on the capacitance-only extraction (commit 8c59fa4).
 
-| corner | mean (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) | memory, greatest (mV) | decision_ns | charge_fc |
-|---|---|---|---|---|---|---|
-| tt_1v80_27c | -0.36 | 2.88 | 9.00 | 0.06 | 6.96 to 7.16 | 889 |
-| ss_1v62_m40c | -0.39 | 2.82 | 8.84 | 0.00 | 13.57 to 14.23 | 777 |
-| ss_1v62_125c | -0.38 | 2.90 | 9.08 | 0.00 | 10.33 to 10.67 | 822 |
-| ff_1v98_125c | -0.33 | 2.99 | 9.29 | 0.00 | 5.01 to 5.10 | 1,036 |
+| corner | mean (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) | memory, greatest (mV) | decision_ns | charge_fc | C only: mean, sigma, \|mean\| + 3 sigma, memory (mV) |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | -0.34 | 2.88 | 8.97 | 0.016 | 7.27 to 7.48 | 890 | -0.36, 2.88, 9.00, 0.06 |
+| ss_1v62_m40c | -0.38 | 2.81 | 8.81 | 0.007 | 13.87 to 14.66 | 778 | -0.39, 2.82, 8.84, 0.00 |
+| ss_1v62_125c | -0.36 | 2.89 | 9.04 | 0.005 | 10.58 to 10.93 | 822 | -0.38, 2.90, 9.08, 0.00 |
+| ff_1v98_125c | -0.29 | 2.98 | 9.21 | 0.069 | 5.23 to 5.34 | 1,034 | -0.33, 2.99, 9.29, 0.00 |
 
-The sigma agrees with the 3.05 mV that `sizing/comparator.py` predicts from the
-threshold mismatch alone. The layout at commit 6779805 measured +9.88 mV at
-tt_1v80_27c without mismatch and 23.5 mV for |mean| + 3 sigma over 40 samples,
-with an earlier form of this bench that searched after a 10 mV history. `decision_ns` is the time from CLK to `out` with 1 mV of
-overdrive after a low decision, and `charge_fc` the charge from VDD in one
-40 ns cycle.
+The rows `offset` and `comparator_memory` hold at every corner on the RC
+netlist. The sigma agrees with the 3.05 mV that `sizing/comparator.py`
+predicts from the threshold mismatch alone. The resistance of the wiring
+lengthens the decision by about 4 % (7.36 ns against 7.06 ns at tt_1v80_27c
+without mismatch) and leaves the offset within 0.05 mV. The layout at commit
+6779805 measured +9.88 mV at tt_1v80_27c without mismatch and 23.5 mV for
+|mean| + 3 sigma over 40 samples, with an earlier form of this bench that
+searched after a 10 mV history. `decision_ns` is the time from CLK to `out`
+with 1 mV of overdrive after a low decision, and `charge_fc` the charge from
+VDD in one 35 ns cycle.
 
-Three choices of the bench came from measurement.
+The solver settings and the form of the bench came from measurement.
 
-- Trials read the SR latch's `out` at first. A trial that had not resolved
-  by the end of the high phase left `out` at the history's answer, which
-  showed as 0.7 mV of memory at ss_1v62_m40c. Read from `left` and `right`,
-  the memory is under 0.12 mV at every corner.
-- The fine searches force the previous decision with 30 mV. Forced with
-  400 mV instead, the first three samples at tt_1v80_27c gave the same
-  offsets to 0.001 mV (ngspice on the bench's decks under signoff's
-  start-up file).
-- The comparator is extracted with capacitance only. At tt_1v80_27c without
-  mismatch, the RC extraction gives the same offset (0.166 mV) and a 5 %
-  longer decision (7.42 ns against 7.04 ns), at seven times the run time
-  (49 s against 7 s). Over 40 samples at tt_1v80_27c the RC extraction gave
-  |mean| + 3 sigma of 9.29 mV against 9.00 mV, with a memory of 1.17 mV in one
-  sample (0.20 mV on average). With `.option reltol=1e-4` added to the deck the
-  RC extraction gave 8.97 mV and a memory of 0.06 mV at most, so that memory
-  came from the time step on the large RC netlist and not from the wiring.
+- The RC netlist needs `reltol=1e-4`. At the default 1e-3, sample 35 at
+  tt_1v80_27c (seed 35) showed 1.17 mV of memory with the earlier form of the
+  bench, and over 40 samples the offsets moved by up to 0.64 mV when the
+  tolerance was set to 1e-4 (with the clock started 9 ns earlier as well). For that sample the earlier form gave -1.807 mV and no
+  memory at both 1e-4 and 1e-5. The bench as committed gives the pair below
+  (ngspice on the run's own deck and netlist under signoff's start-up file).
+
+  | reltol | offset_mv | memory_mv | CPU s |
+  |---|---|---|---|
+  | 1e-3 | -1.263 | 0.100 | 10.0 |
+  | 1e-4 (deck) | -1.820 | 0.002 | 15.6 |
+  | 1e-5 | -1.825 | 0.000 | 26.3 |
+
+  The run at 1e-4 and the run at 1e-5 agree within 0.006 mV in offset and
+  0.002 mV in memory. KLU solves the RC netlist three to four times faster
+  than the default sparse solver, with the same figures for that sample at
+  1e-3 and at 1e-4.
+- The earlier form strobed twice in every trial, 25 trials of 70 ns, and took
+  50.8 s a run on the RC netlist at the default `reltol` with the sparse
+  solver. The clock now starts at
+  1 ns and has a 14.5 ns high phase. The low phase stays near 20 ns, because
+  with a 10 ns low phase a memory of 0.06 mV appeared at ss_1v62_m40c and with
+  5 ns one of 15 mV. Over 40 samples at ss_1v62_m40c the form as committed
+  agrees within 0.07 mV in every sample with the earlier search, whose steps
+  are 0.06 mV, run at `reltol=1e-4` with the clock started at 1 ns, and
+  neither shows more than 0.01 mV of memory.
+- A trial 0.03 mV from the flip point at ss_1v62_m40c has its latch nodes 4 mV
+  4 mV to 5 mV apart 7 ns after the clock rises, 28 mV to 30 mV apart at the
+  end of the high phase, and the same sign at both, so the decision is read at
+  7 ns. The nodes part in proportion to the input there, which the
+  interpolation uses. Where they have already resolved, the interpolation
+  gives the middle of the 0.1 mV bracket.
+- Trials read the SR latch's `out` at first. A trial that had not resolved by
+  the end of the high phase left `out` at the history's answer, which showed as
+  0.7 mV of memory at ss_1v62_m40c, so the latch nodes are read instead.
+- A memory of up to 1.6 mV keeps both fine flip points inside the fine windows
+  of 6.4 mV. A larger one may leave one outside, and the bench then prints no
+  offset, so the run fails. `tests/test_comparator_bench.py` checks this with a
+  behavioural comparator of known offset and memory.
+
+The CPU time of one run at tt_1v80_27c without mismatch, ngspice alone on one
+core under signoff's start-up file, is given below.
+
+| bench form | C netlist (s) | RC netlist (s) |
+|---|---|---|
+| earlier, 25 trials of two strobes, default reltol, sparse solver | 4.9 | 50.8 |
+| committed, `reltol=1e-4` and KLU | 5.4 | 14.6 |
+
+The 40 samples at each corner took 13.7 s a run on average on the RC netlist
+with eight runs at a time on eight cores. The rows `offset` and `comparator_memory`
+share these 160 runs, and the fault `input_half_width` runs them again, so the
+two lines come to about 2,300 CPU-s each against the 1,000 CPU-s that the
+plan's allocation sets for each.
 
 ## 3 Noise
 
@@ -103,38 +147,47 @@ density at 1 GHz and t_int from `clk_i` crossing VDD/2 until the common mode of
 drives 400 decisions at five levels about the flip point, and a probit fit gives
 `noise_mv`. `noise_lsb` divides `noise_op_mv` by the corner's LSB and the
 array's attenuation, measured in the same deck on the extracted `cdac`. The
-figures below are from `signoff sim signoff/sar_core.toml noise`.
+figures below are from `signoff sim signoff/sar_core.toml noise` on the RC
+netlist, beside those on the capacitance-only extraction.
 
-| corner | t_int_ns | noise_op_mv | noise_mv | noise_mv / noise_op_mv | attenuation | noise_lsb |
-|---|---|---|---|---|---|---|
-| tt_1v80_27c | 0.825 | 0.244 | 0.195 | 0.80 | 0.850 | 0.041 |
-| ss_1v62_m40c | 1.937 | 0.168 | 0.124 | 0.74 | 0.872 | 0.030 |
-| ss_1v62_125c | 1.465 | 0.289 | 0.197 | 0.68 | 0.872 | 0.052 |
-| ff_1v98_125c | 0.539 | 0.345 | 0.256 | 0.74 | 0.823 | 0.054 |
+| corner | t_int_ns | noise_op_mv | noise_mv | noise_mv / noise_op_mv | attenuation | noise_lsb | C only: t_int_ns, noise_op_mv, noise_lsb |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 0.882 | 0.246 | 0.185 | 0.75 | 0.850 | 0.041 | 0.825, 0.244, 0.041 |
+| ss_1v62_m40c | 2.059 | 0.169 | 0.117 | 0.69 | 0.872 | 0.031 | 1.937, 0.168, 0.030 |
+| ss_1v62_125c | 1.531 | 0.291 | 0.216 | 0.74 | 0.872 | 0.053 | 1.465, 0.289, 0.052 |
+| ff_1v98_125c | 0.572 | 0.348 | 0.240 | 0.69 | 0.823 | 0.055 | 0.539, 0.345, 0.054 |
 
-The row holds at every corner with a wide margin. `noise_mv` comes out 20 % to
-32 % under `noise_op_mv`, so the judged figure is the larger of the two. The
-extracted `clk_i` rises in about 1.5 ns, and the input pair goes on integrating
-after the latch NMOS turn on, so the real window is longer than t_int. The
-extracted t_int (0.54 ns to 1.94 ns) is longer than the schematic's (0.30 ns at
-tt_1v80_27c) because the clock buffer drives the wiring of `clk_i`. `noise_mv`
-does not repeat from run to run, because trnoise does not.
+The row holds at every corner with a wide margin. The default `reltol` serves
+this bench on the RC netlist, because its flip search only sets the bias: at
+tt_1v80_27c, `noise_lsb` was 0.041148 at 1e-3 and 0.041149 at 1e-4 and at
+1e-5, with t_int within 0.1 ps, and at ff_1v98_125c 0.054704 at 1e-3 against
+0.054706 at 1e-4. A run took 185 s on average over the four corners at 1e-3,
+and 277 s at tt_1v80_27c at 1e-4.
+
+`noise_mv` comes out 25 % to 31 % under `noise_op_mv`, so the judged figure is
+the larger of the two. The extracted `clk_i` rises in about 1.5 ns, and the
+input pair goes on integrating after the latch NMOS turn on, so the real window
+is longer than t_int. The extracted t_int (0.57 ns to 2.06 ns) is longer than
+the schematic's (0.30 ns at tt_1v80_27c) because the clock buffer drives the
+wiring of `clk_i`, and the wiring's resistance lengthens it by 5 % to 7 %
+against the capacitance-only extraction. `noise_mv` does not repeat from run to
+run, because trnoise does not.
 
 ## 4 Crossings
 
 Each bench was run once without mismatch where the ranges of the specification
-cross, with `signoff sim doc/comparator_study/crossings.toml comparator` and
-`signoff sim doc/comparator_study/crossings.toml noise`. The corners of
-`crossings.toml` are ss transistors at 1.98 V and -40 C with high passives, ff
-transistors at 1.62 V and 125 C with low passives, and ss transistors at 1.62 V
-and -40 C with low passives.
+cross, on the RC netlist, with `signoff sim doc/comparator_study/crossings.toml
+comparator` and `signoff sim doc/comparator_study/crossings.toml noise`. The
+corners of `crossings.toml` are ss transistors at 1.98 V and -40 C with high
+passives, ff transistors at 1.62 V and 125 C with low passives, and ss
+transistors at 1.62 V and -40 C with low passives.
 
 | crossing | offset_mv | memory_mv | decision_ns | noise_op_mv | noise_lsb |
 |---|---|---|---|---|---|
-| tt_1v80_27c | 0.166 | 0.000 | 7.04 | 0.244 | 0.041 |
-| ss_1v98_m40c | 0.107 | 0.000 | 5.69 | 0.207 | 0.031 |
-| ff_1v62_125c | 0.166 | 0.000 | 8.18 | 0.308 | 0.059 |
-| ss_1v62_m40c, low passives | 0.107 | 0.000 | 13.86 | 0.168 | 0.032 |
+| tt_1v80_27c | 0.157 | 0.000 | 7.36 | 0.246 | 0.041 |
+| ss_1v98_m40c | 0.154 | 0.001 | 5.99 | 0.209 | 0.031 |
+| ff_1v62_125c | 0.166 | 0.000 | 8.47 | 0.310 | 0.059 |
+| ss_1v62_m40c, low passives | 0.085 | 0.001 | 14.15 | 0.169 | 0.032 |
 
 Every crossing meets the offset, memory and noise targets, so none is added as
 a row.
@@ -143,5 +196,6 @@ a row.
 
 The fault `input_half_width` moves the `inp` fingers into a narrow copy of the
 pair cell, each 1 um wide, in the layout and the schematic alike, so lvs stays
-clean. The extracted comparator then measures +73.2 mV at tt_1v80_27c without
-mismatch (`signoff sim` in a patched copy), and the row `offset` fails.
+clean. The RC-extracted comparator then measures +72.0 mV at tt_1v80_27c
+without mismatch, and +46.2 mV to +50.5 mV in the first four samples at
+ss_1v62_m40c (`signoff sim` in a patched copy), and the row `offset` fails.
