@@ -8,7 +8,7 @@ MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sk
 TILER   = $(wildcard tcl/becktile/*.tcl)
 LEAVES  = $(wildcard cells/*.mag)
 
-.PHONY: all netlist layout check-layout test signoff pending sizing switch-study clean
+.PHONY: all netlist layout check-layout test signoff pending sizing switch-study acquisition-study clean
 
 all: netlist layout
 
@@ -69,6 +69,9 @@ sizing:
 
 switch-study:
 	$(PYTHON) doc/switch_study/study.py
+
+acquisition-study: netlist
+	$(PYTHON) doc/core_study/acquisition.py
 
 pending:
 	@echo "signoff/pending:"

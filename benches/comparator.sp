@@ -3,27 +3,27 @@ comparator: input offset by a binary search while strobing
 * comparator.sp    offset, decision time, charge and decision memory
 * ---------------------------------------------------------------------------
 * The clock runs with a 35 ns period, far faster than in the converter,
-* which only shortens the runs. The low phase stays near 20 ns, because a
-* 10 ns one left the precharge short and showed memory at ss_1v62_m40c.
-* A trial reads its decision from the latch nodes 7 ns after the clock
-* rises: left below right is a high decision. At ss_1v62_m40c the latch
-* nodes of a trial 0.03 mV from the flip point stand 4 mV apart by then
-* and only grow apart later. The SR latch would keep the previous answer
-* for a trial that has not resolved, which looks like memory, so it is not
-* read.
+* which only shortens the runs. A trial reads its decision from the latch
+* nodes 7 ns after the clock rises: left below right is a high decision.
+* At ss_1v62_m40c the latch nodes of a trial 0.03 mV from the flip point
+* stand 4 mV apart by then and only grow apart later. The SR latch would
+* keep the previous answer for a trial that has not resolved, which looks
+* like memory, so it is not read.
 *
 * A coarse search strobes once from the precharged state and finds the
 * flip point to 3.1 mV, so that the fault of a half-width input device is
-* measured too. Each trial of the two fine searches strobes twice: the
-* first decision is forced 30 mV to one side of the coarse flip point and
-* completes its high phase, the second is made on the trial input. They
-* find the flip point to 0.1 mV after a high and after a low decision.
-* The offset is the mean of the fine flip points and the memory the
-* magnitude of their difference. A memory of up to 1.6 mV keeps both flip
-* points inside the fine windows; more may leave one outside, and then no
-* offset is printed.
+* measured too. Two fine searches then strobe once each trial from the
+* precharged state with the SR latch holding a high or a low decision, set
+* at the operating point, as the converter's comparator stands after a
+* decision and the 5 us of precharge that follow it. They find the flip
+* point to 0.05 mV. The offset is the mean of the fine flip points and the
+* memory the magnitude of their difference. A memory of up to 1.6 mV keeps
+* both flip points inside the fine windows; more may leave one outside, and
+* then no offset is printed. The decision time and charge come from a
+* decision 1 mV above the offset made after a low decision forced 30 mV
+* below it, with a 20 ns precharge between them.
 
-.param vd=0 vh=0.4
+.param vd=0 vh=0.4 history=0
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vinn inn 0 {vdd/2}
@@ -32,6 +32,15 @@ Vclk clk 0 pulse(0 {vdd} 1n 0.5n 0.5n 14.5n 35n)
 Xdut inp inn clk out outb VDD VSS comparator
 Cout out 0 10f
 Coutb outb 0 10f
+
+* previous decision, set on the SR latch at the operating point and
+* released before the clock rises
+Vforce forced 0 {history > 0 ? vdd : 0}
+Vforceb forcedb 0 {history > 0 ? 0 : vdd}
+Vrelease release 0 pwl(0 {history == 0 ? 0 : 1} 0.4n {history == 0 ? 0 : 1} 0.5n 0)
+Sforce out forced release 0 force
+Sforceb outb forcedb release 0 force
+.model force sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 * The RC netlist needs reltol=1e-4: at the default 1e-3 one sample at
 * tt_1v80_27c showed 1.17 mV of memory that is gone at 1e-4 and 1e-5 alike.
@@ -64,24 +73,24 @@ if abs(coarse) > 0.195
 end
 set coarse = "$&coarse"
 
-* fine searches, after a high and after a low decision forced 30 mV from
-* the coarse flip point, each over 6.4 mV about it
+* fine searches, after a high and after a low decision, each over 6.4 mV
+* about the coarse flip point
 foreach side 1 -1
-  let history = $coarse + $side * 0.03
-  alterparam vh = $&history
+  alterparam history = $side
   let edge = $coarse - 0.0032
   set lo = "$&edge"
   let edge = $coarse + 0.0032
   set hi = "$&edge"
   set tested_lo = 0
   set tested_hi = 0
-  repeat 6
+  repeat 7
     let mid = ($lo + $hi) / 2
+    alterparam vh = $&mid
     alterparam vd = $&mid
     reset
-    tran 0.2n 44n 0 1n
+    tran 0.2n 9n 0 1n
     let margin = v(xdut.right) - v(xdut.left)
-    meas tran decided find margin at=43.5n
+    meas tran decided find margin at=8.5n
     if decided > 0
       set hi = "$&mid"
       set margin_hi = "$&decided"
@@ -96,7 +105,7 @@ foreach side 1 -1
   * The latch nodes still part in proportion to the input 7 ns after the
   * clock rises at the slow corners, so the flip point is interpolated
   * between the last trials on either side. Where they have already
-  * resolved, this gives the middle of the 0.1 mV bracket.
+  * resolved, this gives the middle of the 0.05 mV bracket.
   let flip = ($lo + $hi) / 2
   if $tested_lo = 1
     if $tested_hi = 1
@@ -118,9 +127,10 @@ set offset = "$&offset_mv"
 set memory = "$&memory_mv"
 
 * one decision 1 mV above the offset, after a low decision
+alterparam history = 0
 let trial = $offset / 1000 + 1m
-let history = $offset / 1000 - 0.03
-alterparam vh = $&history
+let before = $offset / 1000 - 0.03
+alterparam vh = $&before
 alterparam vd = $&trial
 reset
 tran 0.1n 71n 0 1n

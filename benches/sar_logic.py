@@ -84,10 +84,13 @@ def register():
         net.mux("p9", source, f"code{b}", f"next_code{b}")
         net.flop(f"next_code{b}", f"code{b}", preset=False)
 
-    # sampling, non-overlapped
-    net.gate("or2", ["p0", "p1"], "track")
-    net.lines.append("Atop track sample_top_d early")
-    net.lines.append("Asample sample_top_d sample_d late")
+    # reset period p0 with SAMPLE_TOP alone, tracking p1 with both
+    # SAMPLE follows SAMPLE_TOP by the non-overlap on each edge and never
+    # rises while the reset is off.
+    net.gate("or2", ["p0", "p1"], "reset_or_track")
+    net.lines.append("Atop reset_or_track sample_top_d early")
+    net.gate("and2", ["sample_top_d", "n_p0"], "track")
+    net.lines.append("Asample track sample_d late")
     net.lines.append("Aclk d_rclk clk_d inverter")
     return net.lines
 

@@ -13,7 +13,9 @@ becktile design review
 The plan was reviewed before design work, and a second reading of the plan and
 the specification added the cases S1 to S3. C1 was found while the comparator
 was simulated, T1 and T2 while the tiler was tested and the first array
-measured, and T3 when the extracted comparator was measured. The table below
+measured, T3 when the extracted comparator was measured, and T4 from the
+switch study. The W rows come from the review of the revised plan at its third
+turn. The table below
 gives each finding with the case that fails, its severity, the fix taken and
 the test or run that covers it. A finding whose part is not built yet is
 marked open, with the part that will cover it and its key in
@@ -42,7 +44,12 @@ review. The S, C and T rows name the study or run that made each figure.
        ``doc/switch_study`` (``study.py``, tables in ``results.md``) shows
        every held state drawing at most 80 nA at ff_1v98_125c, and at most
        0.062 fC passing from VREF to VSS on a control edge. The ``track``
-       bench on the core is not written (``sar_core:spec:track_*``).
+       bench on the schematic core leaves 0.011 LSB of sampled error at most
+       (``doc/core_study/results.md`` section 3.4). When SAMPLE rises with the
+       SUB groups at VREF and VIN low, the VIN gates turn on before the VREF
+       devices turn off, and VREF drives VIN for a few nanoseconds (up to
+       87 C0 VREF^2 in one acquisition at ff_1v98_125c,
+       ``doc/core_study/acquisition.md``); the drivers are not mended yet.
    * - R2
      - Removing one unit from the 128-unit MSB net was argued, but no net
        holds 128 units, and a layout-only change fails LVS, which leaves the
@@ -107,11 +114,11 @@ review. The S, C and T rows name the study or run that made each figure.
        corner. The two largest lines of the plan's CI allocation, the offset
        runs and their repeat under ``input_half_width``, were measured on the
        comparator's RC netlist: one offset run at tt_1v80_27c without
-       mismatch takes 14.6 CPU-s with ``reltol=1e-4`` and KLU (5.4 CPU-s on
+       mismatch takes 13.3 CPU-s with ``reltol=1e-4`` and KLU (4.4 CPU-s on
        the capacitance-only netlist, and 50.8 CPU-s for the earlier form of
-       the bench on the RC netlist), so each line of 160 runs comes to about
-       2,300 CPU-s against its allocation of 1,000
-       (``doc/comparator_study/results.md`` section 2).
+       the bench on the RC netlist), and the 160 sample runs 10.4 CPU-s on
+       average, so each line comes to about 1,700 CPU-s against its
+       allocation of 1,000 (``doc/comparator_study/results.md`` section 2).
    * - R6
      - An NMOS-only top-plate reset lets ``top`` reach 2.43 V at
        ss_1v62_m40c on a full-scale VIN step and fall below VSS on a falling
@@ -119,14 +126,13 @@ review. The S, C and T rows name the study or run that made each figure.
      - serious
      - CMOS reset with half-size dummies on both devices, sized against the
        VIN gates.
-     - Open, and not yet mended. ``top_reset`` is drawn as a CMOS gate with
-       half-size dummies and signed off alone (drc, lvs, pex). The switch
-       study's tracking run shows that a full-scale step still takes
-       ``top`` 0.56 V above VDD and 0.51 V below VSS at ss_1v62_m40c,
-       because the VIN gates move the bottom plates within nanoseconds and no
-       reset can follow (``doc/switch_study``, ``sizes.md`` section 3). The
-       rows ``track_overshoot`` and ``track_undershoot`` will fail until the
-       bottom plates are slowed (``sar_core:spec:track_*``).
+     - Partly. ``top_reset`` is drawn as a CMOS gate with half-size dummies
+       and signed off alone (drc, lvs, pex). No reset that can be drawn
+       follows the VIN gates, so the step is mended in the sequence (T4):
+       with the reset period the ``track`` bench keeps ``top`` below VDD in
+       every case on the schematic core. ``top`` still falls 0.416 V below
+       VSS at ss_1v62_m40c when SAMPLE falls (T4), so ``track_undershoot``
+       stays open (``sar_core:spec:track_*``).
    * - R7
      - A transmission gate is weakest just above VCM, not at full scale, so a
        full-scale tracking step hides a 2.1 LSB error at 0.88 V.
@@ -136,8 +142,11 @@ review. The S, C and T rows name the study or run that made each figure.
        699 kohm for VIN of 0.95 V. On the 4 um unit the worst step, from VSS
        into 0.96 V, left 0.009 LSB of sampled error at ss_1v62_m40c, and on
        the 2 um unit every case is below 0.0001 LSB (``doc/switch_study``,
-       tables 1 and 2). The ``track`` bench on the core, row
-       ``track_error``, is not written.
+       tables 1 and 2). The ``track`` bench runs from each rail's last word
+       into 0.80 V, 0.875 V and 0.95 V and leaves at most 0.0064 LSB at
+       ss_1v62_m40c and 0.011 LSB at ff_1v98_125c on the schematic core
+       (``signoff sim signoff/sar_core.toml track --schematic``); the
+       extracted core waits for its layout.
    * - R8
      - Signoff runs only benches that a row names, so ``energy2b`` and
        ``carry`` would never run.
@@ -218,7 +227,10 @@ review. The S, C and T rows name the study or run that made each figure.
        leakage gives 0.162 LSB there and 0.206 LSB at the crossing
        ff_1v62_125c, inside the row's 0.25 LSB but over the design target of
        0.1 LSB (``doc/switch_study``, table 5). The ``hold`` bench on the
-       core is not written (``sar_core:spec:hold_droop``).
+       schematic core gives 0.175 LSB at ff_1v98_125c and 0.090 LSB at
+       ss_1v62_125c, with VIN at VREF the worse case
+       (``signoff sim signoff/sar_core.toml hold --schematic``); the row
+       waits for the extracted core (``sar_core:spec:hold_droop``).
        First figures from ``doc/review_study`` (``gen_leak.sh``,
        ``gen_cand.sh``, ``gen_ron.sh``, results in its ``results.md``).
    * - S2
@@ -231,12 +243,14 @@ review. The S, C and T rows name the study or run that made each figure.
      - MAIN all low and SUB all high are set while SAMPLE is high, settled
        before SAMPLE falls. Rows ``rail_alternation_shift`` and
        ``rail_alternation_excursion`` convert VIN at VREF and 0 in turn.
-     - Partly. ``benches/sar_logic.spice`` sets MAIN all low and SUB all
-       high at the edge that starts tracking, a whole period before SAMPLE
-       falls, and ``tests/test_sar_logic.py`` checks that SAMPLE_TOP and
-       SAMPLE are high through both tracking periods. The ``alternate``
-       bench is not written (``sar_core:spec:rail_alternation_*``). Figures from
-       ``doc/review_study`` (``gen_case2.sh``, results in its
+     - Partly. ``benches/sar_logic.spice`` sets the midscale word at the
+       edge that starts the reset period, two periods before SAMPLE falls,
+       and ``tests/test_sar_logic.py`` checks the word from that edge until
+       the MSB test. The ``alternate`` bench converts inputs 2.5 LSB inside
+       each rail after both last words: no code shifts at any corner on the
+       schematic core, but ``top`` goes 0.410 V below VSS at ss_1v62_m40c
+       when SAMPLE falls (T4, ``sar_core:spec:rail_alternation_*``). First
+       figures from ``doc/review_study`` (``gen_case2.sh``, results in its
        ``results.md``).
    * - S3
      - A behavioural loop that knows only bit weights and comparator noise
@@ -315,6 +329,76 @@ review. The S, C and T rows name the study or run that made each figure.
        ``clk_i`` to ``left`` and ``right`` is now 1.032 fF and 0.999 fF.
        On the RC-extracted comparator the row ``offset`` holds at every
        corner with 9.2 mV at most and -0.4 mV mean, and the memory is
-       0.07 mV at most (``signoff sim signoff/sar_core.toml comparator
+       0.02 mV at most (``signoff sim signoff/sar_core.toml comparator
        --samples 40``, ``doc/comparator_study/results.md``). The fault
-       ``input_half_width`` must fail it (+72.0 mV at tt_1v80_27c).
+       ``input_half_width`` must fail it (+72.4 mV at tt_1v80_27c).
+   * - T4
+     - A full-scale VIN step between samples drives ``top`` past a rail:
+       the switch study measured 0.56 V above VDD and 0.51 V below VSS at
+       ss_1v62_m40c, because the VIN gates move the plates within
+       nanoseconds and no reset that can be drawn follows them.
+     - serious
+     - A reset period with the midscale word before tracking, or VIN gates
+       that turn on slowly, chosen by the acquisition study.
+     - Partly. The register holds a reset period (``benches/sar_logic.py``,
+       order tested in ``tests/test_sar_logic.py``). The acquisition study
+       (``doc/core_study/acquisition.md``, schematic core) keeps the reset
+       period: without it ``top`` went 0.71 V above VDD and 0.66 V below VSS
+       at ss_1v62_m40c, and with VIN gates slowed by 0.42/8 devices still
+       0.61 V above VDD. With it ``top`` stays below VDD in every case, for
+       about 63.5 C0 VREF^2 of reference energy a conversion. A second
+       excursion remains when SAMPLE falls: the VSS devices pull the MAIN
+       groups down faster than the VREF devices hold the SUB groups, and
+       ``top`` reaches 0.416 V below VSS at ss_1v62_m40c (``track``) and
+       0.410 V in ``alternate``. A weaker VSS device reduces it on the
+       schematic (0.112 V with 0.42/0.5), but ``bp_switch`` is not redrawn
+       yet (``sar_core:spec:track_*``, ``sar_core:spec:rail_alternation_*``).
+   * - W1
+     - Weights stepped on a floating ``top`` average the non-linear charge
+       of the reset, the comparator gate and the junctions over swings of up
+       to 0.34 V and put 0.15 LSB of false DNL at the major carry of an
+       ideal array.
+     - serious
+     - Weights measured with ``top`` held at VCM, transitions in closed
+       form, and a test on an ideal array.
+     - Open. The ``linearity`` bench is not written
+       (``sar_core:spec:linearity``).
+   * - W2
+     - The linearity row and its fault re-run did not fit the CI time.
+     - serious
+     - A CI allocation in CPU-seconds per bench and fault, replaced by
+       measured costs.
+     - Partly. Measured on the schematic core, one run costs about 50 CPU-s
+       for ``track``, 7 for ``hold`` and 70 for ``alternate`` a corner
+       (``doc/core_study/results.md`` section 3.4), and one offset run
+       14.6 CPU-s on the comparator's RC netlist (R5). The linearity runs
+       are not measured yet.
+   * - W3
+     - Whole conversions in every core bench exceed the CI budget.
+     - serious
+     - Whole conversions only where a row needs a converted code, each
+       started from a last word set by sources.
+     - Partly. ``alternate`` converts four times a corner, each from a last
+       word that sources hold until the register takes over in its reset
+       period; ``track`` and ``hold`` drive the word by sources and convert
+       nothing. ``carry``, ``fft`` and ``energy`` are not written.
+   * - W4
+     - The reset period costs reference energy that the energy model left
+       out, about 63.5 C0 VREF^2 a conversion in split mode.
+     - serious
+     - The model and the bench step through the whole cycle, and the
+       acquisition study weighs the reset period against slowed VIN gates.
+     - Partly. The acquisition study measures the reference energy of the
+       reset period on the schematic core: 85.4, 65.1 and 39.9 C0 VREF^2
+       for codes 85, 128 and 170 converted after themselves at
+       ss_1v62_m40c, against 85, 63 and 42 SUB units returned to VREF. The
+       energy model and bench are not written (``becktile:stretch:energy_saving``).
+   * - W5
+     - A deck that probes nets not labelled in the top cell voids every run
+       under a layout fault.
+     - serious
+     - The decks probe only labelled nets, and the top cell labels ``top``
+       and the 16 bottom-plate nets.
+     - Partly. ``track``, ``hold`` and ``alternate`` probe and drive only
+       ``top`` inside the core. The core layout and its labels are not drawn
+       (``becktile:cell:sar_core``).

@@ -13,25 +13,27 @@ from conftest import ROOT
 DECK = ROOT / "benches" / "comparator.sp"
 
 # Stand-in for the comparator, for these tests only: while CLK is high, OUT
-# goes high when inp - inn exceeds VOS, and it is low otherwise. The latch
-# nodes part as tanh(GAIN * input), so a low GAIN leaves them in proportion
-# to the input at the bench's reading and a high one saturates them. MEM
-# samples the decision late in each high phase, after the bench's reading,
-# and moves the threshold, so the flip points after a high and after a low
-# decision lie HYS apart.
+# goes high when inp - inn exceeds VOS, and it is low otherwise. It drives
+# OUT through 100 kohm, so the bench can set OUT at the operating point.
+# The latch nodes part as tanh(GAIN * input), so a low GAIN leaves them in
+# proportion to the input at the bench's reading and a high one saturates
+# them. MEM holds OUT, sampled late in each high phase after the bench's
+# reading, and moves the threshold, so the flip points after a high and
+# after a low decision lie HYS apart.
 STAND_IN = """
 .param vdd=1.8
 .subckt comparator inp inn clk out outb VDD VSS vos=0 hys=0 gain=1e5
 Bsense sense 0 V = v(inp) - v(inn) - {vos} + {hys} * (v(mem) / {vdd} - 0.5)
 Bdecision decision 0 V = 0.5 * {vdd} * (1 + tanh(1e5 * v(sense)))
-Bout out 0 V = 0.5 * (1 + tanh(40 * (v(clk) - {vdd} / 2))) * v(decision)
+Bout driven 0 V = 0.5 * (1 + tanh(40 * (v(clk) - {vdd} / 2))) * v(decision)
+Rout driven out 100k
 Boutb outb 0 V = {vdd} - v(out)
 Bleft left 0 V = 0.5 * {vdd} * (1 - 0.5 * (1 + tanh(40 * (v(clk) - {vdd} / 2))) * tanh({gain} * v(sense)))
 Bright right 0 V = {vdd} - v(left)
 Vlate late 0 pulse(0 {vdd} 11n 0.1n 0.1n 4n 35n)
-Smem decision mem late 0 hold
+Smem out mem late 0 hold
 Cmem mem 0 1p
-.model hold sw vt={vdd/2} vh=0.1 ron=1k roff=1e15
+.model hold sw vt={vdd/2} vh=0.1 ron=1k roff=1e9
 .ends
 """
 
@@ -42,7 +44,7 @@ def run_deck(tmp_path, vos=None, stuck=False, hys=0.0, gain=1e5):
     lines = DECK.read_text().splitlines()
     stand_in = STAND_IN
     if stuck:
-        stand_in = stand_in.replace("Bout out 0 V = ", "Bout out 0 V = 0 * ")
+        stand_in = stand_in.replace("Bout driven 0 V = ", "Bout driven 0 V = 0 * ")
         stand_in = stand_in.replace("Bleft left 0 V = ", "Bleft left 0 V = {vdd} + 0 * ")
     deck = [lines[0], stand_in] + lines[1:]
     text = "\n".join(deck) + "\n"

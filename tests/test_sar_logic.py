@@ -43,15 +43,23 @@ meas tran bottom_fall when v(sample)={half} fall=1
 meas tran top_rise when v(sample_top)={half} rise=1 td=90u
 meas tran bottom_rise when v(sample)={half} rise=1 td=90u
 echo "edges: $&top_fall $&bottom_fall $&top_rise $&bottom_rise"
-foreach node m6 m5 m4 m3 m2 m1 m0 s6 s5 s4 s3 s2 s1 s0 subd
-  meas tran word find v($node) at=96u
-  echo "held $node = $&word"
+foreach t 94.5u 95.1u 96u 101u 104u 106u 114u 124u
+  foreach node m6 m5 m4 m3 m2 m1 m0 s6 s5 s4 s3 s2 s1 s0 subd
+    meas tran word find v($node) at=$t
+    echo "word at $t $node = $&word"
+  end
 end
-foreach t 1u 6u 14u 16u 26u
+foreach t 1u 6u 14u 16u 26u 96u 104u 106u
   meas tran top find v(sample_top) at=$t
   meas tran bottom find v(sample) at=$t
   echo "sample at $t: $&top $&bottom"
 end
+let alone = (v(sample) gt {half}) * (v(sample_top) lt {half})
+meas tran alone_first integ alone from=0 to=100u
+meas tran alone_second integ alone from=100u to=200u
+echo "sample alone: $&alone_first $&alone_second"
+meas tran word_change when v(s6)={half} rise=1 td=90u
+echo "word change: $&word_change"
 .endc
 .end
 """
@@ -83,33 +91,66 @@ def test_fixed_inputs_convert_to_their_codes(tmp_path, code, split):
     assert sar_code.read_bits(run(tmp_path, vin, split), VDD) == code
 
 
-def test_sample_top_leads_sample_and_the_word_is_set_while_tracking(tmp_path):
-    output = run(tmp_path, 0.7, 1)
+def word_at(output, time):
+    word = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if line.startswith(f"word at {time} "):
+            word[fields[3]] = float(fields[5]) > VDD / 2
+    assert len(word) == 15, output
+    return word
+
+
+MIDSCALE = {**{f"m{k}": False for k in range(7)}, **{f"s{k}": True for k in range(7)}, "subd": True}
+
+
+def last_word(code):
+    """The split word of the LSB test: MAIN[k] and SUB[k] hold bit k + 1."""
+    return {**{f"m{k}": bool(code >> (k + 1) & 1) for k in range(7)},
+            **{f"s{k}": bool(code >> (k + 1) & 1) for k in range(7)}, "subd": True}
+
+
+def test_reset_period_precedes_tracking_and_the_word_is_midscale_throughout(tmp_path):
+    vin = 0.7
+    code = int(vin / VDD * 256)
+    output = run(tmp_path, vin, 1)
     levels = {}
     for line in output.splitlines():
         if line.startswith("sample at "):
             time, top, bottom = line.split()[2:5]
             levels[time.rstrip(":")] = (float(top) > VDD / 2, float(bottom) > VDD / 2)
-    # tracking in the first two periods, both low after SAMPLE falls
-    assert levels["1u"] == (True, True)
+    # reset period alone in the first period, then tracking, then neither
+    assert levels["1u"] == (True, False)
+    assert levels["6u"] == (True, True)
     assert levels["14u"] == (True, True)
     assert levels["16u"] == (False, False)
     assert levels["26u"] == (False, False)
+    assert levels["96u"] == (True, False)
+    assert levels["104u"] == (True, False)
+    assert levels["106u"] == (True, True)
 
-    # SAMPLE_TOP rises first and falls first, by the 20 ns non-overlap
+    # SAMPLE_TOP rises a period before SAMPLE and falls first, by the
+    # 20 ns non-overlap and one gate
     edges = next(line for line in output.splitlines() if line.startswith("edges: "))
     top_fall, bottom_fall, top_rise, bottom_rise = map(float, edges.split()[1:])
-    assert bottom_fall - top_fall == pytest.approx(20e-9, abs=1e-9)
-    assert bottom_rise - top_rise == pytest.approx(20e-9, abs=1e-9)
+    assert 19e-9 <= bottom_fall - top_fall <= 22e-9
+    assert bottom_rise - top_rise == pytest.approx(10e-6, abs=25e-9)
     assert 15e-6 < top_fall < 15.1e-6 and 95e-6 < top_rise < 95.1e-6
 
-    # the MSB test word stands from the start of tracking, 20 us before
-    # SAMPLE falls
-    word = {line.split()[1]: float(line.split()[3]) for line in output.splitlines()
-            if line.startswith("held ")}
-    assert len(word) == 15
-    assert all(word[f"m{k}"] < 0.1 for k in range(7))
-    assert all(word[f"s{k}"] > VDD - 0.1 for k in range(7)) and word["subd"] > VDD - 0.1
+    # SAMPLE is high without SAMPLE_TOP only in the non-overlap after each
+    # fall of SAMPLE_TOP
+    alone = next(line for line in output.splitlines() if line.startswith("sample alone: "))
+    for share in map(float, alone.split()[2:]):
+        assert 19e-9 <= share <= 23e-9
+
+    # the last word stands until the edge that raises SAMPLE_TOP, and the
+    # midscale word from that edge through tracking and the MSB test
+    assert last_word(code) != MIDSCALE
+    assert word_at(output, "94.5u") == last_word(code)
+    for time in ("95.1u", "96u", "101u", "104u", "106u", "114u", "124u"):
+        assert word_at(output, time) == MIDSCALE, time
+    change = next(line for line in output.splitlines() if line.startswith("word change: "))
+    assert abs(float(change.split()[2]) - top_rise) < 3e-9
 
 
 def test_comparator_that_never_decides_fails(tmp_path):

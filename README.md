@@ -18,8 +18,10 @@ Two commands build and check the project from a clean clone.
 | `make test` | runs the own tests and layout checks, then `signoff run signoff/sar_core.toml`, then prints `signoff/pending` |
 
 `make sizing` chooses the unit capacitor and the comparator's input pair and
-writes them to `design/params.tcl` and `design/params.spice`, and `make switch-study` runs the study of the
-bottom-plate switch and the top-plate reset in `doc/switch_study`. `make check-layout` runs the own layout checks alone: every coupling of the
+writes them to `design/params.tcl` and `design/params.spice`, `make switch-study` runs the study of the
+bottom-plate switch and the top-plate reset in `doc/switch_study`, and
+`make acquisition-study` weighs the reset period against slowed VIN gates in
+`doc/core_study/acquisition.md`. `make check-layout` runs the own layout checks alone: every coupling of the
 extracted comparator that matters for its offset equal to its mirror image
 within 10 % or 0.2 fF, every MOS gate of the comparator inside a closed guard
 ring of its kind, and every metal4 shape of the array's top plate over the

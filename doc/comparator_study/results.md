@@ -53,68 +53,79 @@ that put `x` beside `out` gave 6.9 fF between them.
 ## 2 Offset, memory, decision time and charge
 
 The `comparator` bench searches the differential input around VDD/2 while the
-clock strobes with a 35 ns period. A coarse search strobes once from the
-precharged state and finds the flip point to 3.1 mV. Two fine searches of six
-trials then follow a high and a low decision forced 30 mV either side of it,
-each trial reading its decision from the latch nodes 7 ns after the clock
-rises, and the flip point is interpolated between the last trials on either
-side from the parting of the latch nodes. The figures below are from
-`signoff sim signoff/sar_core.toml comparator --samples 40` on the extracted
-comparator with `parasitics = "rc"`, beside the figures of the same bench in
-its earlier form on the capacitance-only extraction (commit 8c59fa4).
+clock strobes. A coarse search strobes once from the precharged state and finds
+the flip point to 3.1 mV. Two fine searches of seven trials then strobe once each
+trial from the precharged state with the SR latch holding a high or a low
+decision, set at the operating point, as the converter's comparator stands after
+a decision and the 5 us of precharge that follow it. Each trial reads its
+decision from the latch nodes 7 ns after the clock rises, and the flip point is
+interpolated between the last trials on either side from the parting of the
+latch nodes. The decision time and charge come from a decision 1 mV above the
+offset, made after a low decision forced 30 mV below it with a 20 ns precharge
+between them. The figures below are from `signoff sim signoff/sar_core.toml
+comparator --samples 40` on the extracted comparator with `parasitics = "rc"`,
+beside the figures of the same bench in its earlier form on the
+capacitance-only extraction (commit 8c59fa4).
 
 | corner | mean (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) | memory, greatest (mV) | decision_ns | charge_fc | C only: mean, sigma, \|mean\| + 3 sigma, memory (mV) |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c | -0.34 | 2.88 | 8.97 | 0.016 | 7.27 to 7.48 | 890 | -0.36, 2.88, 9.00, 0.06 |
-| ss_1v62_m40c | -0.38 | 2.81 | 8.81 | 0.007 | 13.87 to 14.66 | 778 | -0.39, 2.82, 8.84, 0.00 |
-| ss_1v62_125c | -0.36 | 2.89 | 9.04 | 0.005 | 10.58 to 10.93 | 822 | -0.38, 2.90, 9.08, 0.00 |
-| ff_1v98_125c | -0.29 | 2.98 | 9.21 | 0.069 | 5.23 to 5.34 | 1,034 | -0.33, 2.99, 9.29, 0.00 |
+| tt_1v80_27c | -0.32 | 2.88 | 8.96 | 0.002 | 7.27 to 7.47 | 890 | -0.36, 2.88, 9.00, 0.06 |
+| ss_1v62_m40c | -0.37 | 2.81 | 8.81 | 0.000 | 13.80 to 14.65 | 778 | -0.39, 2.82, 8.84, 0.00 |
+| ss_1v62_125c | -0.35 | 2.90 | 9.04 | 0.002 | 10.58 to 10.92 | 822 | -0.38, 2.90, 9.08, 0.00 |
+| ff_1v98_125c | -0.26 | 2.98 | 9.20 | 0.016 | 5.24 to 5.34 | 1,034 | -0.33, 2.99, 9.29, 0.00 |
 
 The rows `offset` and `comparator_memory` hold at every corner on the RC
 netlist. The sigma agrees with the 3.05 mV that `sizing/comparator.py`
 predicts from the threshold mismatch alone. The resistance of the wiring
-lengthens the decision by about 4 % (7.36 ns against 7.06 ns at tt_1v80_27c
-without mismatch) and leaves the offset within 0.05 mV. The layout at commit
-6779805 measured +9.88 mV at tt_1v80_27c without mismatch and 23.5 mV for
-|mean| + 3 sigma over 40 samples, with an earlier form of this bench that
-searched after a 10 mV history. `decision_ns` is the time from CLK to `out`
-with 1 mV of overdrive after a low decision, and `charge_fc` the charge from
-VDD in one 35 ns cycle.
+lengthens the decision by about 4 % (7.35 ns against 7.05 ns at tt_1v80_27c
+without mismatch) and moves the offset by 0.02 mV (0.177 mV against 0.153 mV).
+The layout at commit 6779805 measured +9.88 mV at tt_1v80_27c without mismatch
+and 23.5 mV for |mean| + 3 sigma over 40 samples, with an earlier form of this
+bench that searched after a 10 mV history. `decision_ns` is the time from CLK
+to `out` with 1 mV of overdrive after a low decision, and `charge_fc` the charge
+from VDD in one 35 ns cycle.
 
 The solver settings and the form of the bench came from measurement.
 
 - The RC netlist needs `reltol=1e-4`. At the default 1e-3, sample 35 at
-  tt_1v80_27c (seed 35) showed 1.17 mV of memory with the earlier form of the
-  bench, and over 40 samples the offsets moved by up to 0.64 mV when the
-  tolerance was set to 1e-4 (with the clock started 9 ns earlier as well). For that sample the earlier form gave -1.807 mV and no
-  memory at both 1e-4 and 1e-5. The bench as committed gives the pair below
-  (ngspice on the run's own deck and netlist under signoff's start-up file).
+  tt_1v80_27c (seed 35) showed 1.17 mV of memory with the earliest form of the
+  bench, which forced each previous decision in the transient, and over 40
+  samples the offsets moved by up to 0.64 mV when the tolerance was set to
+  1e-4 (with the clock started 9 ns earlier as well). For that sample the
+  earliest form gave -1.807 mV and no memory at both 1e-4 and 1e-5. The bench
+  as committed gives the pair below (ngspice on the run's own deck and netlist
+  under signoff's start-up file).
 
   | reltol | offset_mv | memory_mv | CPU s |
   |---|---|---|---|
-  | 1e-3 | -1.263 | 0.100 | 10.0 |
-  | 1e-4 (deck) | -1.820 | 0.002 | 15.6 |
-  | 1e-5 | -1.825 | 0.000 | 26.3 |
+  | 1e-3 | -1.832 | 0.003 | 8.4 |
+  | 1e-4 (deck) | -1.807 | 0.001 | 10.1 |
+  | 1e-5 | -1.808 | 0.001 | 17.0 |
 
-  The run at 1e-4 and the run at 1e-5 agree within 0.006 mV in offset and
-  0.002 mV in memory. KLU solves the RC netlist three to four times faster
-  than the default sparse solver, with the same figures for that sample at
-  1e-3 and at 1e-4.
-- The earlier form strobed twice in every trial, 25 trials of 70 ns, and took
-  50.8 s a run on the RC netlist at the default `reltol` with the sparse
-  solver. The clock now starts at
-  1 ns and has a 14.5 ns high phase. The low phase stays near 20 ns, because
-  with a 10 ns low phase a memory of 0.06 mV appeared at ss_1v62_m40c and with
-  5 ns one of 15 mV. Over 40 samples at ss_1v62_m40c the form as committed
-  agrees within 0.07 mV in every sample with the earlier search, whose steps
-  are 0.06 mV, run at `reltol=1e-4` with the clock started at 1 ns, and
-  neither shows more than 0.01 mV of memory.
-- A trial 0.03 mV from the flip point at ss_1v62_m40c has its latch nodes 4 mV
-  4 mV to 5 mV apart 7 ns after the clock rises, 28 mV to 30 mV apart at the
-  end of the high phase, and the same sign at both, so the decision is read at
-  7 ns. The nodes part in proportion to the input there, which the
-  interpolation uses. Where they have already resolved, the interpolation
-  gives the middle of the 0.1 mV bracket.
+  The run at 1e-4 and the run at 1e-5 agree within 0.001 mV in offset and in
+  memory. KLU solves the RC netlist three to four times faster than the
+  default sparse solver, with the same figures for that sample at 1e-3 and at
+  1e-4 in the earliest form.
+- The earliest form strobed twice in every trial of 70 ns, the first decision
+  forced 30 mV to one side, and took 50.8 s a run on the RC netlist at the
+  default `reltol` with the sparse solver; at `reltol=1e-4` with KLU the same
+  search took 22.6 s. Forcing the previous decision in the transient needs a
+  low phase of about 20 ns before the trial: with 10 ns a memory of 0.06 mV
+  appeared at ss_1v62_m40c and with 5 ns one of 15 mV, because the precharge
+  was cut short, which the converter's 5 us low phase never does. Holding the
+  decision on the SR latch from the operating point stands for that long
+  precharge and leaves one strobe a trial. Over 40 samples the form as
+  committed agrees within 0.016 mV in every sample at ss_1v62_m40c with a form
+  that forced each decision in the transient and interpolated the same way,
+  and within 0.045 mV at tt_1v80_27c with the earliest search, whose steps are
+  0.06 mV (run at `reltol=1e-4` with the clock started at 1 ns). No form shows
+  more than 0.02 mV of memory on the RC netlist at these corners.
+- A trial 0.03 mV from the flip point at ss_1v62_m40c has its latch nodes
+  4 mV to 5 mV apart 7 ns after the clock rises, 28 mV to 30 mV apart 14 ns
+  after it, and the same sign at both, so the decision is read at 7 ns. The
+  nodes part in proportion to the input there, which the interpolation uses.
+  Where they have already resolved, the interpolation gives the middle of the
+  0.05 mV bracket.
 - Trials read the SR latch's `out` at first. A trial that had not resolved by
   the end of the high phase left `out` at the history's answer, which showed as
   0.7 mV of memory at ss_1v62_m40c, so the latch nodes are read instead.
@@ -128,14 +139,14 @@ core under signoff's start-up file, is given below.
 
 | bench form | C netlist (s) | RC netlist (s) |
 |---|---|---|
-| earlier, 25 trials of two strobes, default reltol, sparse solver | 4.9 | 50.8 |
-| committed, `reltol=1e-4` and KLU | 5.4 | 14.6 |
+| earliest, 25 trials of two strobes, default reltol, sparse solver | 4.9 | 50.8 |
+| committed, 21 trials of one strobe, `reltol=1e-4` and KLU | 4.4 | 13.3 |
 
-The 40 samples at each corner took 13.7 s a run on average on the RC netlist
-with eight runs at a time on eight cores. The rows `offset` and `comparator_memory`
-share these 160 runs, and the fault `input_half_width` runs them again, so the
-two lines come to about 2,300 CPU-s each against the 1,000 CPU-s that the
-plan's allocation sets for each.
+The 160 sample runs of the four corners took 10.4 s a run on average on the RC
+netlist with eight runs at a time on eight cores. The rows `offset` and
+`comparator_memory` share these 160 runs, and the fault `input_half_width` runs
+them again, so the two lines come to about 1,700 CPU-s each against the
+1,000 CPU-s that the plan's allocation sets for each.
 
 ## 3 Noise
 
@@ -184,10 +195,10 @@ transistors at 1.62 V and -40 C with low passives.
 
 | crossing | offset_mv | memory_mv | decision_ns | noise_op_mv | noise_lsb |
 |---|---|---|---|---|---|
-| tt_1v80_27c | 0.157 | 0.000 | 7.36 | 0.246 | 0.041 |
-| ss_1v98_m40c | 0.154 | 0.001 | 5.99 | 0.209 | 0.031 |
-| ff_1v62_125c | 0.166 | 0.000 | 8.47 | 0.310 | 0.059 |
-| ss_1v62_m40c, low passives | 0.085 | 0.001 | 14.15 | 0.169 | 0.032 |
+| tt_1v80_27c | 0.177 | 0.001 | 7.35 | 0.246 | 0.041 |
+| ss_1v98_m40c | 0.178 | 0.002 | 5.98 | 0.209 | 0.031 |
+| ff_1v62_125c | 0.185 | 0.001 | 8.46 | 0.310 | 0.059 |
+| ss_1v62_m40c, low passives | 0.093 | 0.000 | 14.16 | 0.169 | 0.032 |
 
 Every crossing meets the offset, memory and noise targets, so none is added as
 a row.
@@ -196,6 +207,6 @@ a row.
 
 The fault `input_half_width` moves the `inp` fingers into a narrow copy of the
 pair cell, each 1 um wide, in the layout and the schematic alike, so lvs stays
-clean. The RC-extracted comparator then measures +72.0 mV at tt_1v80_27c
-without mismatch, and +46.2 mV to +50.5 mV in the first four samples at
+clean. The RC-extracted comparator then measures +72.4 mV at tt_1v80_27c
+without mismatch, and +46.3 mV to +50.6 mV in the first four samples at
 ss_1v62_m40c (`signoff sim` in a patched copy), and the row `offset` fails.

@@ -1,10 +1,11 @@
-# sar_core schematic: settling and supply current
+# sar_core schematic: settling, supply current and acquisition
 
 The core schematic (`netlist/sar_core.spice`) joins `cdac`, `bp_row`,
 `top_reset` and `comparator` with the top plate as one node, and the XSPICE
-register of `benches/sar_logic.spice` runs it. Both benches below run on that
-schematic as the rows `settle/schematic` and `current/schematic`, which stay
-pending until the core is laid out.
+register of `benches/sar_logic.spice` runs it. The benches below run on that
+schematic as the rows `settle/schematic`, `current/schematic`,
+`track_*/schematic`, `hold_droop/schematic` and `rail_alternation_*/schematic`,
+which stay pending until the core is laid out.
 
 ## 1 Settling
 
@@ -27,10 +28,11 @@ the same steps (`doc/switch_study/results.md`, table 3).
 
 `benches/current.sp` integrates the charge from VDD, VREF and VCM over one
 conversion at 10 kS/s with VIN = 128.37/256 VREF, the register in split mode.
-A replica comparator with its own supply gives the comparator's share, and the
-last 2.5 us of the final decision phase, when nothing switches, give the
-held-state leakage. The figures are from `signoff sim signoff/sar_core.toml
-current` on the commit that added this file. The code was 128 at every corner.
+The last 2.5 us of the final decision phase, when nothing switches, give the
+held-state leakage. The figures below are from `signoff sim
+signoff/sar_core.toml current` on the commit that added this file, when the
+comparator was extracted with capacitance only and a replica comparator with its
+own supply gave the comparator's share. The code was 128 at every corner.
 
 | corner | `avg_ua` | `comparator_ua` | `leakage_ua` | charge from VDD (pC) | from VREF (pC) | from VCM (pC) |
 |---|---|---|---|---|---|---|
@@ -40,6 +42,16 @@ current` on the commit that added this file. The code was 128 at every corner.
 | ff_1v98_125c | 0.1485 | 0.0942 | 0.01362 | 11.747 | 3.090 | -0.014 |
 
 The row allows 5 uA. The comparator takes 60 % to 63 % of the current.
+
+Under `signoff run` the core's schematic takes the comparator's RC extraction,
+and a replica on that netlist took about 3.5 minutes a corner on two cores in
+the clean-clone CI run of commit fbdb5da, more than the rest of the bench. The
+replica is gone, and the comparator's share is taken from the `comparator`
+bench's charge a decision (below). The bench as committed, with the longest
+step raised from 50 ns to 500 ns, gave `avg_ua` = 0.12077 and `leakage_ua` =
+0.000589 at tt_1v80_27c in 64 CPU-s, against 0.12075 and 0.000589 in 85 CPU-s
+with the 50 ns step (ngspice outside signoff on the netlist of that CI run's
+`current` bench at tt_1v80_27c, under signoff's start-up file).
 
 ### Integration method
 
@@ -73,7 +85,155 @@ to 883.7, so that bench keeps the default rule.
   the comparator (`doc/switch_study/results.md`, table 4); the core's
   1.41 nA and 13.6 nA lie inside those ranges.
 
-## 3 Crossings
+## 3 Acquisition
+
+### 3.1 Sequence
+
+The register spends the first of the ten periods on a reset period. On the
+edge that ends the last decision it sets the midscale word (MAIN all low, SUB
+and SUBD high, in both modes) and raises SAMPLE_TOP with SAMPLE low, so the
+bottom plates move from the last word to midscale through the VREF and VSS
+devices while the reset holds `top`. SAMPLE rises one period later and the core
+tracks VIN for one period. At the end of that period SAMPLE_TOP falls, and
+SAMPLE 21 ns later (the 20 ns non-overlap and one gate). SAMPLE is generated as
+the delayed AND of SAMPLE_TOP and the inverse of the reset phase, so it is never
+high without SAMPLE_TOP except in the non-overlap after SAMPLE_TOP falls.
+`tests/test_sar_logic.py` checks this order and the midscale word from the edge
+that raises SAMPLE_TOP until the MSB test.
+
+With the new register the schematic core converts VIN = 128.37/256 VREF to 128
+at every corner. Run entirely on schematics (`signoff sim signoff/sar_core.toml
+current --schematic`), the charge from VREF over the conversion at
+tt_1v80_27c is 3.256 pC against 3.251 pC with the register without a reset
+period. The register without it also set the midscale word 20 ns before
+SAMPLE rose, long enough for the switches to return the lowered groups to VREF,
+so that register drew the same charge. `settle` does not use the register and is
+unchanged.
+
+### 3.2 Reset period against slowed VIN gates
+
+`doc/core_study/acquisition.py` runs `doc/core_study/acquisition.sp` on the
+schematic core at ss_1v62_m40c and ff_1v98_125c in three forms and writes
+`doc/core_study/acquisition.md`. The forms are the reset period with the drawn
+`bp_switch`; the sequence without a reset period, SAMPLE 20 ns after
+SAMPLE_TOP and a register that holds the last word until tracking starts; and
+that sequence with `doc/core_study/bp_switch_slow.spice`, a copy of `bp_switch`
+whose transmission-gate gates are charged through 0.42 um by 8 um devices.
+Each form runs the full-scale histories of the `track` bench (code 0's last word
+into VIN = VREF, code 255's into VIN = 0) and codes 2, 85, 128, 170 and 253
+converted after themselves. The VREF energy is that drawn from the edge that
+ends the last decision until SAMPLE_TOP falls, in units of C0 VREF^2 with C0 the
+drawn unit at the corner. The table below gives the worst of the seven cases
+for each figure.
+
+| corner | form | above VDD (V) | below VSS (V) | sampled error (LSB) | VREF energy of acquisition, codes 85 / 128 / 170 (C0 VREF^2) |
+|---|---|---|---|---|---|
+| ss_1v62_m40c | reset period | 0.000 | 0.416 | 0.006 | 85.4 / 65.1 / 39.9 |
+| ss_1v62_m40c | no reset period | 0.709 | 0.657 | 0.001 | -3.7 / -4.6 / -6.5 |
+| ss_1v62_m40c | no reset period, slowed VIN gates | 0.613 | 0.240 | 0.000 | -0.4 / 0.0 / -0.6 |
+| ff_1v98_125c | reset period | 0.000 | 0.151 | 0.011 | 87.0 / 72.1 / 44.7 |
+| ff_1v98_125c | no reset period | 0.880 | 0.798 | 0.031 | -2.0 / -4.4 / -3.6 |
+| ff_1v98_125c | no reset period, slowed VIN gates | 0.694 | 0.156 | 0.035 | -2.1 / -0.8 / -2.9 |
+
+The core keeps the reset period. It is the only form that keeps `top` below VDD
+in every case, and slowed VIN gates of a size that fits the cell still let the
+plates move in tens of nanoseconds, faster than the reset pulls `top` back, so
+`top` rises 0.61 V above VDD at ss_1v62_m40c and 0.69 V at ff_1v98_125c. The reset period costs VREF energy: returning the SUB units that
+code c's last word holds low takes about that many C0 VREF^2 (85.4 against 85
+units for code 85, 65.1 against 63 for code 128, 39.9 against 42 for code 170 at
+ss_1v62_m40c), 63.5 C0 VREF^2 on average over the codes when each code follows
+itself. Without the reset period this energy is not drawn, so the slowed gates
+would be the cheaper form if they met the rows.
+
+Two cases cost more than the returned units: a sample of VIN at 0 after code
+255 draws 13.7 C0 VREF^2 at ss_1v62_m40c and 86.8 at ff_1v98_125c, and code 2
+after itself 143 and 202 against 126 units. In both the SUB groups sit at VREF
+when SAMPLE rises, the VIN gates turn on at once, and the VREF devices turn off
+only after the inverse of SAMPLE has fallen, so VREF drives VIN through the
+switch for a few nanoseconds.
+
+### 3.3 Excursion when SAMPLE falls
+
+The reset period removes the excursion of the tracking step: `top` now stays
+below VDD in every case, where the sequence without it went 0.71 V above VDD and
+0.66 V below VSS at ss_1v62_m40c. A second excursion remains at the fall of
+SAMPLE, when the plates go from VIN to the MSB test word with `top` floating.
+With VIN at VREF the VSS devices (1 um by 0.15 um) pull the MAIN groups down
+within about 2 ns. The SUB groups, already at VREF, are released by the VIN gates
+and held by their VREF devices (2 um by 0.35 um), which turn on about as soon
+but cannot supply the charge as fast. The SUB plates follow `top` down by up to
+1 V and recover over about 10 ns, and `top` reaches 0.416 V below VSS at
+ss_1v62_m40c before it settles at its MSB test value of 9 mV. The charge
+on `top` is kept, so the sample is not lost (sampled error 0.0008 LSB), but the
+rows `track_undershoot` and `rail_alternation_excursion` are missed.
+
+Changes to `bp_switch` were tried on the schematic in the case of code 0's last
+word into VIN = VREF at ss_1v62_m40c, with the lowest `top` reached:
+
+| change to `bp_switch` | lowest `top` (V) |
+|---|---|
+| as drawn | -0.414 |
+| inverter of SAMPLE 4 um wide | -0.464 |
+| NOR pull-up devices 1.5 um long | -0.496 |
+| VREF device 4 um wide | -0.421 |
+| NOR driven by SAMPLE delayed through an inverter with a 0.42/8 pull-down | -0.433 |
+| VSS device 0.42/0.15 | -0.405 |
+| VSS device 1/0.5 | -0.443 |
+| VSS device 0.5/0.5 | -0.217 |
+| VSS device 0.42/0.5 | -0.112 |
+
+Only a weaker VSS device helps, by slowing the fall of the MAIN groups so the
+SUB groups' VREF devices keep up, and the result depends on the device in a way
+that is not monotonic. The mend needs a redrawn `bp_switch` and a check at every
+corner and crossing. It is not made here, and the two rows stay in
+`signoff/pending`.
+
+### 3.4 Benches
+
+The three benches run on the core's schematic at their rows' corners, with the
+comparator clock held low. Under `signoff run` the core takes the comparator's
+RC extraction in place of its schematic, and `signoff sim --schematic` takes the
+comparator's schematic. The figures with the RC comparator come from ngspice run
+outside signoff on the netlist of the `current` bench of the clean-clone CI run
+of commit fbdb5da, under signoff's start-up file, with the decks as committed;
+those with the schematic comparator from `signoff sim signoff/sar_core.toml BENCH
+--schematic`. The CPU time is that of one run with the RC comparator, ngspice on
+one core.
+
+| bench | corner | with the RC comparator | with the schematic comparator | CPU s |
+|---|---|---|---|---|
+| `track` | ss_1v62_m40c | overshoot 0 V, undershoot 0.405 V, track error 0.0002 LSB | 0 V, 0.416 V, 0.0008 LSB | 99 |
+| `track` | ff_1v98_125c | overshoot 0 V, undershoot 0.142 V, track error 0.032 LSB | 0 V, 0.151 V, 0.011 LSB | 94 |
+| `hold` | tt_1v80_27c | droop 0.031 LSB | 0.038 LSB | 14 |
+| `hold` | ss_1v62_m40c | droop 0.024 LSB | 0.030 LSB | 15 |
+| `hold` | ss_1v62_125c | droop 0.082 LSB | 0.090 LSB | 15 |
+| `hold` | ff_1v98_125c | droop 0.156 LSB | 0.175 LSB | 15 |
+| `alternate` | tt_1v80_27c | code shift 0, excursion 0.330 V, codes 2 and 253 | 0, 0.346 V, 2 and 254 | 198 |
+| `alternate` | ss_1v62_m40c | code shift 0, excursion 0.400 V, codes 2 and 253 | 0, 0.410 V, 2 and 253 | 221 |
+| `alternate` | ss_1v62_125c | code shift 0, excursion 0.279 V, codes 2 and 253 | 0, 0.297 V, 2 and 253 | 193 |
+| `alternate` | ff_1v98_125c | code shift 0, excursion 0.239 V, codes 1 and 253 | 0, 0.274 V, 2 and 254 | 197 |
+
+The longest steps are 1 us in `track`, 200 ns in `hold` and 500 ns in
+`alternate`. With 100 ns in `track` and 50 ns in `alternate` the figures at
+tt_1v80_27c agreed within 0.2 mV in the excursions and exactly in the codes and
+the sampled error, at up to twice the cost. The largest excursion in `alternate` comes
+with the high input, as in case 1 of `track`. The droop is largest with VIN at
+VREF, where `top` stands near VSS and the off reset devices see VCM across them.
+
+The hand checks are tests in `tests/test_acquisition_benches.py` on outputs
+recorded from the runs with the schematic comparator (`tests/cases`). The step
+of `top` when the word goes from code 0's last word to midscale is 0.738 V at
+ss_1v62_m40c, 0.93 of VREF x 127/256 x the attenuation, the rest taken by the
+reset that turns on at the same edge. The droop at ff_1v98_125c, 0.175 LSB, is
+1.30 times the charge that VCM takes through the off reset over the capacitance
+of `top` (0.135 LSB), the rest being junction leakage of `top`. The codes at
+ss_1v62_m40c equal those of the behavioural loop of `sizing/sar_model.py` (2 and
+253). The core converts 253.5 LSB to 254 with the schematic comparator at
+tt_1v80_27c and ff_1v98_125c, and 2.5 LSB to 1 with the RC comparator at
+ff_1v98_125c, one code from the loop; the cause is not found, and the test at
+tt_1v80_27c stands as a listed miss.
+
+## 4 Crossings
 
 Both benches were run once on the schematic where the ranges of the
 specification cross, with `signoff sim doc/core_study/crossings.toml settle`
@@ -90,7 +250,7 @@ crossings.
 
 Every crossing meets both rows with a wide margin, so none is added as a row.
 
-## 4 Not yet run
+## 5 Not yet run
 
 The extracted core waits for the core layout. Inputs other than the one near
 mid-scale for `current`, and a settle run with VIN at VDD, where the first
