@@ -2,10 +2,9 @@
 # alternate.py    code shift and top excursion of alternating rail inputs
 # ---------------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
+import bench_output
 from bench_output import BenchError, positive, read_values
 
 # case: the input's expected code, and the case with the same input after
@@ -52,15 +51,7 @@ def figures(values):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(read(folder / "alternate.txt"))
-    except BenchError as error:
-        print(f"alternate: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_output.main("alternate", read, figures)
 
 
 if __name__ == "__main__":

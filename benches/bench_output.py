@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
@@ -50,3 +52,17 @@ def positive(values, *names):
     for name in names:
         if values[name] <= 0:
             raise BenchError(f"{name} must be positive, not {values[name]}")
+
+
+def main(name, read, figures):
+    """Read NAME.txt from the run's folder, print the figures as
+    name = value, and return the exit code; a bench error fails."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = figures(read(folder / f"{name}.txt"))
+    except BenchError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0

@@ -2,10 +2,9 @@
 # hold.py    droop of the held top plate in LSB at top
 # ---------------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
+import bench_output
 from bench_output import BenchError, positive, read_values
 
 CASES = 2
@@ -41,15 +40,7 @@ def figures(values):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(read(folder / "hold.txt"))
-    except BenchError as error:
-        print(f"hold: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_output.main("hold", read, figures)
 
 
 if __name__ == "__main__":

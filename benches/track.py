@@ -2,10 +2,9 @@
 # track.py    excursion of top and sampled error of the acquisition
 # ---------------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
+import bench_output
 from bench_output import BenchError, positive, read_values
 
 CASES = 8
@@ -54,15 +53,7 @@ def figures(values):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(read(folder / "track.txt"))
-    except BenchError as error:
-        print(f"track: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return bench_output.main("track", read, figures)
 
 
 if __name__ == "__main__":
