@@ -250,6 +250,16 @@ crossings.
 
 Every crossing meets both rows with a wide margin, so none is added as a row.
 
+The `hold` bench, the shortest of the acquisition benches, was run at the same
+crossings with `signoff sim doc/core_study/crossings.toml hold --schematic`. The
+droop is 0.038 LSB at tt_1v80_27c, 0.029 LSB at ss_1v98_m40c with high
+passives, 0.217 LSB at ff_1v62_125c with low passives and 0.044 LSB at
+ss_1v62_m40c with low passives. ff_1v62_125c keeps the row (0.25 LSB) but is
+over the design target of 0.1 LSB and above the specification's own corners
+(0.175 LSB at most, ff_1v98_125c), because the LSB at 1.62 V is 18 % smaller
+while the hot, fast devices leak about as much; it is not added as a row. `track` and `alternate` were not run at the
+crossings.
+
 ## 5 Not yet run
 
 The extracted core waits for the core layout. Inputs other than the one near
