@@ -42,9 +42,11 @@ Sforce out forced release 0 force
 Sforceb outb forcedb release 0 force
 .model force sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
-* The RC netlist needs reltol=1e-4: at the default 1e-3 one sample at
-* tt_1v80_27c showed 1.17 mV of memory that is gone at 1e-4 and 1e-5 alike.
-* KLU solves the large RC netlist about four times faster.
+* The RC netlist needs reltol=1e-4. At the default 1e-3 the offsets of 40
+* samples at tt_1v80_27c moved by up to 0.64 mV and one sample showed
+* 1.17 mV of memory, in an earlier form that forced each previous decision
+* in the transient; at 1e-4 and 1e-5 the figures agree within 0.001 mV.
+* KLU solves the large RC netlist three to four times faster.
 .option klu reltol=1e-4
 
 .control
