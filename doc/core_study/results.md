@@ -43,15 +43,21 @@ own supply gave the comparator's share. The code was 128 at every corner.
 
 The row allows 5 uA. The comparator takes 60 % to 63 % of the current.
 
-Under `signoff run` the core's schematic takes the comparator's RC extraction,
-and a replica on that netlist took about 3.5 minutes a corner on two cores in
-the clean-clone CI run of commit fbdb5da, more than the rest of the bench. The
-replica is gone, and the comparator's share is taken from the `comparator`
-bench's charge a decision (below). The bench as committed, with the longest
-step raised from 50 ns to 500 ns, gave `avg_ua` = 0.12077 and `leakage_ua` =
-0.000589 at tt_1v80_27c in 64 CPU-s, against 0.12075 and 0.000589 in 85 CPU-s
-with the 50 ns step (ngspice outside signoff on the netlist of that CI run's
-`current` bench at tt_1v80_27c, under signoff's start-up file).
+While the deck held the replica, `signoff run` brought the comparator's RC
+extraction into the run for it, and the core's schematic took that extraction
+in place of the comparator's schematic, because ngspice keeps the first
+definition of a subcircuit. The figures above and those of the clean-clone CI
+run of commit fbdb5da (`avg_ua` = 0.1209 at tt_1v80_27c) include it. A replica
+on the RC netlist took about 3.5 minutes a corner on two cores, more than the
+rest of the bench, so the replica is gone, and the comparator's share is taken
+from the `comparator` bench's charge a decision (below). Without it the core
+runs on its schematic throughout, comparator included: the clean-clone CI run
+of commit 23db2af gives `avg_ua` from 0.0691 uA (ss_1v62_m40c) to 0.0950 uA
+(ff_1v98_125c), 0.0735 uA at tt_1v80_27c. The longest step was raised from
+50 ns to 500 ns: on the netlist with the RC comparator at tt_1v80_27c the bench
+gave `avg_ua` = 0.12077 and `leakage_ua` = 0.000589 in 64 CPU-s against 0.12075
+and 0.000589 in 85 CPU-s with the 50 ns step (ngspice outside signoff on the
+netlist of the fbdb5da CI run's `current` bench, under signoff's start-up file).
 
 ### Integration method
 
@@ -191,27 +197,31 @@ corner and crossing. It is not made here, and the two rows stay in
 ### 3.4 Benches
 
 The three benches run on the core's schematic at their rows' corners, with the
-comparator clock held low. Under `signoff run` the core takes the comparator's
-RC extraction in place of its schematic, and `signoff sim --schematic` takes the
-comparator's schematic. The figures with the RC comparator come from ngspice run
-outside signoff on the netlist of the `current` bench of the clean-clone CI run
-of commit fbdb5da, under signoff's start-up file, with the decks as committed;
-those with the schematic comparator from `signoff sim signoff/sar_core.toml BENCH
---schematic`. The CPU time is that of one run with the RC comparator, ngspice on
-one core.
+comparator clock held low. The rows' schematic items in `signoff run` and
+`signoff sim --schematic` take the comparator's schematic; the figures in that
+column are from the clean-clone CI run of commit 23db2af and agree with
+`signoff sim signoff/sar_core.toml BENCH --schematic`. The column with the
+comparator's RC extraction comes from ngspice run outside signoff on the
+netlist that signoff built for the `current` bench of the CI run of commit
+fbdb5da, which held the extraction, under signoff's start-up file with the
+decks as committed. The CPU time is that of one run, ngspice on one core.
 
-| bench | corner | with the RC comparator | with the schematic comparator | CPU s |
-|---|---|---|---|---|
-| `track` | ss_1v62_m40c | overshoot 0 V, undershoot 0.405 V, track error 0.0002 LSB | 0 V, 0.416 V, 0.0008 LSB | 99 |
-| `track` | ff_1v98_125c | overshoot 0 V, undershoot 0.142 V, track error 0.032 LSB | 0 V, 0.151 V, 0.011 LSB | 94 |
-| `hold` | tt_1v80_27c | droop 0.031 LSB | 0.038 LSB | 14 |
-| `hold` | ss_1v62_m40c | droop 0.024 LSB | 0.030 LSB | 15 |
-| `hold` | ss_1v62_125c | droop 0.082 LSB | 0.090 LSB | 15 |
-| `hold` | ff_1v98_125c | droop 0.156 LSB | 0.175 LSB | 15 |
-| `alternate` | tt_1v80_27c | code shift 0, excursion 0.330 V, codes 2 and 253 | 0, 0.346 V, 2 and 254 | 198 |
-| `alternate` | ss_1v62_m40c | code shift 0, excursion 0.400 V, codes 2 and 253 | 0, 0.410 V, 2 and 253 | 221 |
-| `alternate` | ss_1v62_125c | code shift 0, excursion 0.279 V, codes 2 and 253 | 0, 0.297 V, 2 and 253 | 193 |
-| `alternate` | ff_1v98_125c | code shift 0, excursion 0.239 V, codes 1 and 253 | 0, 0.274 V, 2 and 254 | 197 |
+| bench | corner | with the schematic comparator | CPU s | with the RC comparator | CPU s |
+|---|---|---|---|---|---|
+| `track` | ss_1v62_m40c | overshoot 0 V, undershoot 0.416 V, track error 0.0008 LSB | 54 | 0 V, 0.405 V, 0.0002 LSB | 99 |
+| `track` | ff_1v98_125c | overshoot 0 V, undershoot 0.151 V, track error 0.012 LSB | 41 | 0 V, 0.142 V, 0.032 LSB | 94 |
+| `hold` | tt_1v80_27c | droop 0.038 LSB | 7 | 0.031 LSB | 14 |
+| `hold` | ss_1v62_m40c | droop 0.030 LSB | 7 | 0.024 LSB | 15 |
+| `hold` | ss_1v62_125c | droop 0.090 LSB | 7 | 0.082 LSB | 15 |
+| `hold` | ff_1v98_125c | droop 0.175 LSB | 7 | 0.156 LSB | 15 |
+| `alternate` | tt_1v80_27c | code shift 0, excursion 0.346 V, codes 2 and 254 | 70 | 0, 0.330 V, 2 and 253 | 198 |
+| `alternate` | ss_1v62_m40c | code shift 0, excursion 0.410 V, codes 2 and 253 | 70 | 0, 0.400 V, 2 and 253 | 221 |
+| `alternate` | ss_1v62_125c | code shift 0, excursion 0.297 V, codes 2 and 253 | 70 | 0, 0.279 V, 2 and 253 | 193 |
+| `alternate` | ff_1v98_125c | code shift 0, excursion 0.274 V, codes 2 and 254 | 70 | 0, 0.239 V, 1 and 253 | 197 |
+
+The CPU time with the schematic comparator is from `signoff sim ... --schematic`
+with the longest steps of 100 ns in `track` and 50 ns in `alternate`; the
+committed steps cost less (below).
 
 The longest steps are 1 us in `track`, 200 ns in `hold` and 500 ns in
 `alternate`. With 100 ns in `track` and 50 ns in `alternate` the figures at
