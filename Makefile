@@ -24,7 +24,8 @@ netlist/bp_row.spice: netlist/bp_row_netlist.tcl design/weights.tcl
 
 # ----------------------------------------------------------------- layout ---
 
-layout: build/mag/cdac.mag build/mag/comparator.mag build/mag/bp_row.mag build/gds/top_reset.gds
+layout: build/mag/cdac.mag build/mag/comparator.mag build/mag/bp_row.mag build/gds/top_reset.gds \
+		build/mag/sar_core.mag
 
 build/mag/cdac.mag build/gds/cdac.gds: layout/cdac.tcl design/weights.tcl $(TILER) $(LEAVES)
 	$(MAGIC) layout/cdac.tcl </dev/null
@@ -38,18 +39,33 @@ build/mag/bp_row.mag build/gds/bp_row.gds: layout/bp_row.tcl design/weights.tcl 
 build/gds/top_reset.gds: layout/top_reset.tcl cells/top_reset.mag
 	$(MAGIC) layout/top_reset.tcl </dev/null
 
+build/mag/sar_core.mag build/gds/sar_core.gds: layout/sar_core.tcl design/weights.tcl $(TILER) $(LEAVES) \
+		build/mag/cdac.mag build/mag/comparator.mag build/mag/bp_row.mag
+	$(MAGIC) layout/sar_core.tcl </dev/null
+
 # ----------------------------------------------------------- layout check ---
 
 build/extracted/comparator.spice: build/mag/comparator.mag
 	signoff extract signoff/sar_core.toml comparator --out build/extract
 
+build/extracted/sar_core.spice: build/mag/sar_core.mag
+	signoff extract signoff/sar_core.toml sar_core --out build/extract
+
+# labels of the 16 bottom-plate nets in sar_core's top cell
+BITS = $(shell echo 'source design/weights.tcl; puts [join [lmap n [dict keys $$weights] {string cat bot_ $$n}] ,]' | tclsh)
+
 check-layout: build/gds/comparator.gds build/gds/cdac.gds build/gds/bp_row.gds build/gds/top_reset.gds \
-		build/extracted/comparator.spice
+		build/gds/sar_core.gds build/extracted/comparator.spice build/extracted/sar_core.spice
 	$(PYTHON) checks/coupling.py build/extracted/comparator.spice
+	$(PYTHON) checks/coupling.py build/extracted/sar_core.spice --prefix xcomparator_ \
+		--ports inp=vcm,inn=top,clk=clk
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/comparator.gds comparator
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/bp_row.gds bp_row
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/top_reset.gds top_reset
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/sar_core.gds sar_core
 	$(PYTHON_EXE) checks/shield.py build/gds/cdac.gds cdac
+	$(PYTHON_EXE) checks/shield.py build/gds/sar_core.gds sar_core --exit cdac_exit \
+		--exit sar_core_land --array cdac --bits $(BITS)
 
 # ------------------------------------------------------------------- test ---
 

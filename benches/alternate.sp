@@ -67,16 +67,26 @@ Xdut VDD VSS VREF VCM VIN SAMPLE_TOP SAMPLE MAIN6 MAIN5 MAIN4 MAIN3 MAIN2 MAIN1 
 + SUB6 SUB5 SUB4 SUB3 SUB2 SUB1 SUB0 SUBD CLK COMP sar_core
 
 .option method=gear
+* KLU: the extracted core holds about 20,000 nodes and 16,000 resistors,
+* and ngspice's default solver had not finished the first conversion after
+* 13 minutes at tt_1v80_27c, against 118 CPU-s a conversion with KLU. With
+* KLU alone the operating point of the extracted core failed dynamic gmin
+* stepping; a 1e12 ohm shunt on every node lets it converge. On the core's
+* schematic at tt_1v80_27c the figures with the shunt equal those of the
+* clean-clone CI run without it (0.346 V, codes 2 and 254;
+* doc/core_study/costs.md).
+.option klu rshunt=1e12
 
 .control
-op
-let supply = v(vdd)
-set supply = "$&supply"
-echo "vdd = $supply" > alternate.txt
 foreach case 1 2 3 4
   alterparam case = $case
   reset
   tran 20n 104u 0 500n
+  if $case = 1
+    let supply = v(vdd)[0]
+    set supply = "$&supply"
+    echo "vdd = $supply" > alternate.txt
+  end
   meas tran top_max max v(xdut.top)
   meas tran top_min min v(xdut.top)
   echo "max_$case = $&top_max" >> alternate.txt

@@ -8,6 +8,10 @@ hold: droop of the held top plate with a rail's image across the off reset
 * top from 3 us to 83 us, a whole conversion's worth of holding. Case 1
 * holds VIN at 0 and case 2 at VREF.
 *
+* The longest step is 1 us: nothing switches after 2 us, and on the
+* extracted core at tt_1v80_27c droop_lsb came out 0.03083 against 0.03100
+* with 200 ns steps, in 30 against 51 CPU-s (doc/core_study/costs.md).
+*
 * The current from VCM over the hold, times 80 us over the capacitance of
 * top, gives the hand estimate of the droop. The capacitance comes from a
 * small-signal current into top in the held state, the attenuation from a
@@ -36,6 +40,10 @@ Xdut VDD VSS VREF VCM VIN SAMPLE_TOP SAMPLE LOW LOW LOW LOW LOW LOW LOW
 + HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH CLK COMP sar_core
 
 .option method=gear
+* KLU: the extracted core holds about 20,000 nodes and 16,000 resistors,
+* and ngspice's default solver is about three times slower on a
+* small-signal solve (cost_weights.sp: 165 against 50 CPU-s at tt_1v80_27c) (doc/core_study/costs.md).
+.option klu
 
 .control
 * attenuation: every bottom plate follows VIN while top floats
@@ -61,7 +69,7 @@ alterparam acmode=0
 foreach case 1 2
   alterparam case = $case
   reset
-  tran 10n 84u 0 200n
+  tran 10n 84u 0 1u
   meas tran top_start find v(xdut.top) at=3u
   meas tran top_end find v(xdut.top) at=83u
   meas tran q_vcm integ i(Vcm) from=3u to=83u

@@ -10,7 +10,10 @@ settle: top-plate settling after the MSB test and the first down transition
 
 * SAMPLE_TOP falls at 5 us and SAMPLE 20 ns later (the MSB test edge);
 * SUB6 falls at 55.02 us (the first down transition). The control block names
-* the same edges for the post script.
+* the same edges for the post script. The longest step is 500 ns: the edges
+* are breakpoints, and on the extracted core time_us came out the same as
+* with 20 ns steps (22.69 ns at tt_1v80_27c, 29.84 ns at ss_1v62_m40c) at a
+* tenth of the cost (doc/core_study/costs.md).
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vref VREF 0 {vdd}
@@ -24,8 +27,13 @@ Vclk CLK 0 0
 Xdut VDD VSS VREF VCM VIN SAMPLE_TOP SAMPLE VSS VSS VSS VSS VSS VSS VSS
 + SUB6 HIGH HIGH HIGH HIGH HIGH HIGH HIGH CLK COMP sar_core
 
+* KLU: the extracted core holds about 20,000 nodes and 16,000 resistors,
+* and ngspice's default solver had not finished this deck after 600 CPU-s at
+* tt_1v80_27c; with KLU it took 190 CPU-s (doc/core_study/costs.md).
+.option klu
+
 .control
-tran 10n 106u 0 20n
+tran 10n 106u 0 500n
 let vcm_level = v(vcm)[0]
 wrdata settle.txt v(xdut.top)
 echo "msb_edge = 5.02e-6" > settle_edges.txt

@@ -91,12 +91,39 @@ def compare(found, mirrored=MIRRORED):
     return rows
 
 
+def renamed(mirrored, prefix, ports):
+    """MIRRORED with the comparator's nets as a block above names them: an
+    inner net gets PREFIX, a port takes the outer net that PORTS gives."""
+    def outer(name):
+        return ports.get(name, prefix + name)
+    return [(tuple(outer(n) for n in pair), tuple(outer(n) for n in mirror))
+            for pair, mirror in mirrored]
+
+
+def port_map(text):
+    ports = {}
+    for entry in filter(None, text.split(",")):
+        inner, equals, outer = entry.partition("=")
+        if not equals or not inner or not outer:
+            raise CannotRun(f"port map entry {entry!r} is not INNER=OUTER")
+        ports[inner.lower()] = outer.lower()
+    return ports
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="mirrored couplings of the extracted comparator")
-    parser.add_argument("netlist", help="extracted comparator (signoff extract)")
+    parser.add_argument("netlist", help="extracted comparator or a block holding it "
+                                        "(signoff extract)")
+    parser.add_argument("--prefix", default="",
+                        help="prefix of the comparator's inner nets in the block, such as "
+                             "xcomparator_")
+    parser.add_argument("--ports", default="",
+                        help="comparator ports and the block's nets on them, such as "
+                             "inp=vcm,inn=top,clk=clk")
     arguments = parser.parse_args(argv)
     try:
-        rows = compare(couplings(arguments.netlist))
+        mirrored = renamed(MIRRORED, arguments.prefix.lower(), port_map(arguments.ports))
+        rows = compare(couplings(arguments.netlist), mirrored)
     except CannotRun as error:
         print(f"coupling check cannot run: {error}")
         return CANNOT_RUN

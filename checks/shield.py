@@ -103,12 +103,27 @@ def net_shapes(l2n, layers, metal, point, name):
             for layer in ("li", "m1", "m2", "m3", "m4", "capm")}
 
 
-def exit_zone(layout, top, exit_name):
+def exempt_zone(layout, top, names):
+    """Boxes of every instance of the cells NAMES at any depth under TOP,
+    in TOP's coordinates, and how many were found."""
     zone = kdb.Region()
-    for instance in top.each_inst():
-        if instance.cell.name == exit_name:
-            zone.insert(instance.bbox())
-    return zone
+    found = 0
+    wanted = set(names)
+    instances = top.begin_instances_rec()
+    while not instances.at_end():
+        cell = instances.inst_cell()
+        if cell.name in wanted:
+            trans = instances.trans() * instances.inst_trans()
+            zone.insert(cell.bbox().transformed(trans))
+            found += 1
+        instances.next()
+    return zone, found
+
+
+def outside_cells(layout, top, region, names):
+    """REGION less the boxes of the instances of NAMES at any depth."""
+    zone, _ = exempt_zone(layout, top, names)
+    return region - zone
 
 
 # ------------------------------------------------------------------ check ---
@@ -134,7 +149,7 @@ def neck_signatures(necks, plates, band):
     return signatures
 
 
-def check(path, top_name, exit_name):
+def check(path, top_name, exit_names, bits=(), array=None):
     layout, top = load(path, top_name)
     dbu = layout.dbu
     band = round(RULES["band"] / dbu)
@@ -152,7 +167,7 @@ def check(path, top_name, exit_name):
         raise CannotRun("no MiM cap plate on the top net")
     metal4 = top_net["m4"].merged()
     shield = vss_net["m3"].merged()
-    exits = exit_zone(layout, top, exit_name)
+    exits, exit_count = exempt_zone(layout, top, exit_names)
     bands = plates.sized(band)
     exempt = bands + exits.sized(margin)
 
@@ -187,6 +202,18 @@ def check(path, top_name, exit_name):
             problems.append(f"top plate unshielded: {name} of another net under a neck, "
                             f"{piece.area() * dbu * dbu:.3f} um2, {where(piece.bbox(), dbu)}")
 
+    # Bottom-plate nets: no metal of theirs under the top net's metal4
+    # beyond the array cell, where only the route runs.
+    route = metal4 if array is None else outside_cells(layout, top, metal4, [array])
+    for name in bits:
+        bit_metal, bit_point = label_point(layout, top, name)
+        bit_net = net_shapes(l2n, layers, bit_metal, bit_point, name)
+        for layer in BELOW_NECK:
+            for piece in (bit_net[layer] & route).merged().each():
+                problems.append(f"top plate unshielded: {layer} of bottom-plate net {name} "
+                                f"under the top route, {piece.area() * dbu * dbu:.3f} um2, "
+                                f"{where(piece.bbox(), dbu)}")
+
     if problems:
         for line in problems:
             print(line)
@@ -194,7 +221,8 @@ def check(path, top_name, exit_name):
         return FAIL
     print(f"top plate shielded: {len(signatures)} plates with identical necks "
           f"({necks.area() * dbu * dbu:.2f} um2), {outside.area() * dbu * dbu:.2f} um2 of "
-          f"metal4 over the shield, {exits.count()} exit cell {exit_name}")
+          f"metal4 over the shield, {exit_count} exit cell {' '.join(exit_names)}"
+          + (f", {len(bits)} bottom-plate nets clear of the route" if bits else ""))
     return PASS
 
 
@@ -202,11 +230,21 @@ def main():
     parser = argparse.ArgumentParser(description="top-plate shield check on a GDS")
     parser.add_argument("gds")
     parser.add_argument("top")
-    parser.add_argument("--exit", help="exit cell of the top net (default: TOP_exit)")
+    parser.add_argument("--exit", action="append",
+                        help="exit or landing cell of the top net, at any depth, whose box "
+                             "is exempt; repeat for more (default: TOP_exit)")
+    parser.add_argument("--bits", default="",
+                        help="labels of the bottom-plate nets, comma-separated, that may have "
+                             "no metal under the top net's metal4 beyond the array cell")
+    parser.add_argument("--array", help="the array cell whose inside --bits leaves out")
     arguments = parser.parse_args()
+    bits = [name for name in arguments.bits.split(",") if name]
+    if bits and not arguments.array:
+        parser.error("--bits needs --array")
 
     try:
-        return check(arguments.gds, arguments.top, arguments.exit or f"{arguments.top}_exit")
+        return check(arguments.gds, arguments.top, arguments.exit or [f"{arguments.top}_exit"],
+                     bits, arguments.array)
     except CannotRun as error:
         print(f"shield check cannot run: {error}", file=sys.stderr)
         return CANNOT_RUN

@@ -7,7 +7,7 @@ namespace eval becktile {
 }
 
 # Placement runs in any Tcl; the drawing procedures need Magic when called.
-foreach part {place paint cc_array guard_ring route switch_row} {
+foreach part {place paint cc_array guard_ring route switch_row core} {
     source [file join $becktile::home $part.tcl]
 }
 
