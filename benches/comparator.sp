@@ -19,15 +19,20 @@ comparator: input offset by a binary search while strobing
 * point to 0.05 mV. The offset is the mean of the fine flip points and the
 * memory the magnitude of their difference. A memory of up to 1.6 mV keeps
 * both flip points inside the fine windows; more may leave one outside, and
-* then no offset is printed. The decision time and charge come from a
-* decision 1 mV above the offset made after a low decision forced 30 mV
-* below it, with a 20 ns precharge between them.
+* then no offset is printed. With timing=1 (`signoff sim
+* signoff/sar_core.toml comparator --at timing=1`) the decision time and
+* charge come from a decision 1 mV above the offset made after a low
+* decision forced 30 mV below it, with a 20 ns precharge between them.
+* No row reads them, and the extracted core's current bench now holds the
+* comparator's charge, so the CI form (timing=0) leaves that run out: it
+* was 15 % of an offset run (doc/core_study/costs.md).
 
-.param vd=0 vh=0.4 history=0
+.param vd=0 vh=0.4 history=0 timing=0
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vinn inn 0 {vdd/2}
 Vinp inp 0 pwl(0 {vdd/2+vh} 25n {vdd/2+vh} 26n {vdd/2+vd})
+Vtiming timing_flag 0 {timing}
 Vclk clk 0 pulse(0 {vdd} 1n 0.5n 0.5n 14.5n 35n)
 Xdut inp inn clk out outb VDD VSS comparator
 Cout out 0 10f
@@ -47,7 +52,12 @@ Sforceb outb forcedb release 0 force
 * 1.17 mV of memory, in an earlier form that forced each previous decision
 * in the transient; at 1e-4 and 1e-5 the figures agree within 0.001 mV.
 * KLU solves the large RC netlist three to four times faster.
-.option klu reltol=1e-4
+* noopiter: every trial's operating point fails the first Newton attempt
+* at the precharged latch and falls back to gmin stepping; going there at
+* once halved the operating points' cost, and one run at tt_1v80_27c took
+* 9.6 against 11.8 CPU-s with the same offset_mv (0.176863), memory_mv
+* (0.001286) and decision_ns (7.34761) (doc/core_study/costs.md).
+.option klu reltol=1e-4 noopiter
 
 .control
 * values that must outlive each analysis's plot are kept in variables
@@ -128,27 +138,31 @@ let memory_mv = 1000 * abs($flip_high - $flip_low)
 set offset = "$&offset_mv"
 set memory = "$&memory_mv"
 
-* one decision 1 mV above the offset, after a low decision
-alterparam history = 0
-let trial = $offset / 1000 + 1m
-let before = $offset / 1000 - 0.03
-alterparam vh = $&before
-alterparam vd = $&trial
-reset
-tran 0.1n 71n 0 1n
-let half = v(vdd)[0] / 2
-meas tran delay trig v(clk) val=$&half td=30n rise=1 targ v(out) val=$&half td=30n rise=1
-let supply = -i(Vdd)
-meas tran charge integ supply from=36n to=71n
-let decision_ns = delay * 1e9
-let charge_fc = charge * 1e15
 if $bracketed = 1
   echo "offset_mv = $offset"
   echo "memory_mv = $memory"
 else
   echo "search bracketed nothing: the flip point lies outside -200 mV to 200 mV, or a fine search left its window"
 end
-echo "decision_ns = $&decision_ns"
-echo "charge_fc = $&charge_fc"
+
+* one decision 1 mV above the offset, after a low decision
+let timing_run = v(timing_flag)[0]
+if timing_run gt 0
+  alterparam history = 0
+  let trial = $offset / 1000 + 1m
+  let before = $offset / 1000 - 0.03
+  alterparam vh = $&before
+  alterparam vd = $&trial
+  reset
+  tran 0.1n 71n 0 1n
+  let half = v(vdd)[0] / 2
+  meas tran delay trig v(clk) val=$&half td=30n rise=1 targ v(out) val=$&half td=30n rise=1
+  let supply = -i(Vdd)
+  meas tran charge integ supply from=36n to=71n
+  let decision_ns = delay * 1e9
+  let charge_fc = charge * 1e15
+  echo "decision_ns = $&decision_ns"
+  echo "charge_fc = $&charge_fc"
+end
 .endc
 .end

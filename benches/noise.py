@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 NAMES = ("vdd", "vlatch", "t_int_ns", "density_nv", "noise_op_mv", "attenuation", "flip_mv",
-         "trnoise_na_mv", "trnoise_nt_ps", "period_ns")
+         "trnoise_na_mv", "trnoise_nt_ps", "period_ns", "probit")
 MIN_DECISIONS = 400
 SEARCH_MV = 30.0
 CODES = 256
@@ -64,6 +64,10 @@ def read(path):
             raise BenchError(f"{path}: {name} must be positive, not {values[name]}")
     if values["attenuation"] > 1:
         raise BenchError(f"{path}: attenuation {values['attenuation']} exceeds 1")
+    if values["probit"] not in (0, 1):
+        raise BenchError(f"{path}: probit must be 0 or 1, not {values['probit']:g}")
+    if values["probit"] == 0 and decisions:
+        raise BenchError(f"{path}: {len(decisions)} decisions where the deck ran no trnoise")
     if abs(values["flip_mv"]) >= SEARCH_MV - 0.1:
         raise BenchError(f"{path}: the flip point lies outside -{SEARCH_MV:g} mV to {SEARCH_MV:g} mV")
     return values, decisions
@@ -162,15 +166,16 @@ def fit_probit(decisions):
 
 
 def figures(values, decisions):
-    """noise_mv from the decisions, noise_lsb from the frozen-bias figure."""
-    if len(decisions) < MIN_DECISIONS:
-        raise BenchError(f"{len(decisions)} decisions, fewer than {MIN_DECISIONS}")
-    _, sigma = fit_probit(decisions)
+    """noise_lsb from the frozen-bias figure, and noise_mv from the
+    decisions where the deck ran the trnoise cross-check (probit = 1)."""
     lsb_mv = 1000 * values["vdd"] / CODES
-    return {
-        "noise_mv": sigma,
-        "noise_lsb": values["noise_op_mv"] / (lsb_mv * values["attenuation"]),
-    }
+    result = {"noise_lsb": values["noise_op_mv"] / (lsb_mv * values["attenuation"])}
+    if values["probit"] == 1:
+        if len(decisions) < MIN_DECISIONS:
+            raise BenchError(f"{len(decisions)} decisions, fewer than {MIN_DECISIONS}")
+        _, sigma = fit_probit(decisions)
+        result = {"noise_mv": sigma, **result}
+    return result
 
 
 def main():

@@ -11,6 +11,13 @@ noise: comparator input-referred noise at frozen bias and with a noisy input
 * the frequencies where the gate-drain capacitance of the input pair takes
 * over. noise_op_mv = sqrt(S / (2 t_int)).
 *
+* The trnoise cross-check runs at tt_1v80_27c only, the one corner at
+* 1.8 V and 27 C, where probit = 1 is written: noise_lsb comes from the
+* frozen-bias figure at every corner, the probit figure is a printed
+* cross-check of it, and its 400 decisions cost about 160 CPU-s a corner,
+* more than the CI allocation carries at four corners
+* (doc/design_review.rst, R5).
+*
 * The trnoise source has a one-sided density of 2 na^2 nt below 1 / (2 nt).
 * Its timepoints every nt make the transient costly, so the low phase is
 * kept short: testbench switches restore x, y, left, right and tail to their
@@ -57,6 +64,10 @@ Vhold_right held_right 0 {hold_right}
 Hdrain_x drain_x 0 Vhold_x 1
 Hdrain drain drain_x Vhold_y -1
 
+* the temperature, to tell tt_1v80_27c
+Btemper celsius 0 V = temper
+Rtemper celsius 0 1meg
+
 * latch threshold
 Xlatch_probe VDD VDD probe VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
 Vprobe probe 0 0
@@ -79,6 +90,8 @@ Rtop top 0 1e15
 op
 let supply = v(vdd)
 set supply = "$&supply"
+let at_tt = abs(v(vdd) - 1.8) lt 1e-6 and abs(v(celsius) - 27) lt 1e-6
+set probit = "$&at_tt"
 let tail = v(xdut.tail)
 alterparam rest_tail = $&tail
 alterparam assist_on = 1
@@ -210,9 +223,11 @@ echo "flip_mv = $&flip_mv" >> noise.txt
 echo "trnoise_na_mv = $&amplitude_mv" >> noise.txt
 echo "trnoise_nt_ps = $&step_ps" >> noise.txt
 echo "period_ns = $&period_ns" >> noise.txt
+echo "probit = $probit" >> noise.txt
 
 let stop = first_sample + 79 * period + step
 set stop = "$&stop"
+if $probit = 1
 foreach k -2 -1 0 1 2
   let level = $flip + $k * $noise_op
   let level_mv = level * 1e3
@@ -229,6 +244,7 @@ foreach k -2 -1 0 1 2
     echo "decision = $level_mv $&state" >> noise.txt
     let j = j + 1
   end
+end
 end
 
 echo "t_int_ns = $t_int_ns"

@@ -38,7 +38,7 @@ Cmem mem 0 1p
 """
 
 
-def run_deck(tmp_path, vos=None, stuck=False, hys=0.0, gain=1e5):
+def run_deck(tmp_path, vos=None, stuck=False, hys=0.0, gain=1e5, timing=0):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     lines = DECK.read_text().splitlines()
@@ -48,6 +48,8 @@ def run_deck(tmp_path, vos=None, stuck=False, hys=0.0, gain=1e5):
         stand_in = stand_in.replace("Bleft left 0 V = ", "Bleft left 0 V = {vdd} + 0 * ")
     deck = [lines[0], stand_in] + lines[1:]
     text = "\n".join(deck) + "\n"
+    if timing:
+        text = text.replace("history=0 timing=0", "history=0 timing=1")
     text = text.replace("Xdut inp inn clk out outb VDD VSS comparator",
                         f"Xdut inp inn clk out outb VDD VSS comparator vos={vos or 0} hys={hys} gain={gain}")
     path = tmp_path / "bench.sp"
@@ -69,10 +71,17 @@ def test_search_finds_a_known_offset(tmp_path, vos):
     assert figure(output, "memory_mv") == pytest.approx(0.0, abs=0.1)
 
 
-def test_decision_time_and_charge_are_printed(tmp_path):
-    output = run_deck(tmp_path, 0.002)
+def test_decision_time_and_charge_are_printed_with_timing(tmp_path):
+    output = run_deck(tmp_path, 0.002, timing=1)
     assert figure(output, "decision_ns") is not None, output
     assert figure(output, "charge_fc") is not None, output
+    assert figure(output, "offset_mv") == pytest.approx(2.0, abs=0.1), output
+
+
+def test_ci_form_leaves_the_timing_run_out(tmp_path):
+    output = run_deck(tmp_path, 0.002)
+    assert figure(output, "offset_mv") == pytest.approx(2.0, abs=0.1), output
+    assert figure(output, "decision_ns") is None and figure(output, "charge_fc") is None
 
 
 @pytest.mark.parametrize("vos", [0.21, -0.21])
@@ -83,7 +92,7 @@ def test_search_that_brackets_nothing_prints_no_offset(tmp_path, vos):
 
 
 def test_comparator_that_never_decides_gives_no_figures(tmp_path):
-    output = run_deck(tmp_path, 0.0, stuck=True)
+    output = run_deck(tmp_path, 0.0, stuck=True, timing=1)
     assert figure(output, "offset_mv") is None
     assert figure(output, "decision_ns") is None
 

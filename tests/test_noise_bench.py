@@ -26,7 +26,7 @@ RECORDED = ROOT / "tests" / "cases" / "noise_tt_1v80_27c.txt"
 HEADER = {
     "vdd": "1.8", "vlatch": "1.0318", "t_int_ns": "0.3", "density_nv": "9.88",
     "noise_op_mv": "0.403", "attenuation": "0.85", "flip_mv": "0.12",
-    "trnoise_na_mv": "0.9", "trnoise_nt_ps": "60", "period_ns": "2.6",
+    "trnoise_na_mv": "0.9", "trnoise_nt_ps": "60", "period_ns": "2.6", "probit": "1",
 }
 
 
@@ -165,6 +165,37 @@ def test_output_that_brackets_nothing_fails(tmp_path):
     assert "bracket no flip point" in result.stderr
 
 
+def test_corner_without_cross_check_prints_noise_lsb_only(tmp_path):
+    write_output(tmp_path, {"probit": "0"}, decisions=[])
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout, "noise_lsb") == pytest.approx(0.403 / (1800 / 256 * 0.85), rel=1e-5)
+    assert "noise_mv" not in result.stdout
+
+
+def test_decisions_without_cross_check_fail(tmp_path):
+    write_output(tmp_path, {"probit": "0"})
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "400 decisions where the deck ran no trnoise" in result.stderr
+
+
+def test_cross_check_without_decisions_fails(tmp_path):
+    write_output(tmp_path, decisions=[])
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "0 decisions, fewer than 400" in result.stderr
+
+
+@pytest.mark.parametrize("value, message", [
+    ("2", "probit must be 0 or 1"), ("", "probit is not a number")])
+def test_garbled_probit_fails(tmp_path, value, message):
+    write_output(tmp_path, {"probit": value})
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
 def test_too_few_decisions_fail(tmp_path):
     write_output(tmp_path, decisions=expected_counts([-0.8, 0.0, 0.8], [100] * 3, 0.0, 0.4))
     result = run_post(tmp_path)
@@ -174,8 +205,12 @@ def test_too_few_decisions_fail(tmp_path):
 
 # ---------------------------------------------------------- recorded run ---
 
-def test_recorded_run_agrees_with_the_frozen_bias_figure():
-    values, decisions = noise.read(RECORDED)
+def test_recorded_run_agrees_with_the_frozen_bias_figure(tmp_path):
+    # the recorded run predates the probit line, which the deck now writes
+    # at tt_1v80_27c, the corner of that run
+    copy = tmp_path / "noise.txt"
+    copy.write_text(RECORDED.read_text() + "probit = 1\n")
+    values, decisions = noise.read(copy)
     figures = noise.figures(values, decisions)
     assert figures["noise_mv"] == pytest.approx(values["noise_op_mv"], rel=0.3)
 

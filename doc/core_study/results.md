@@ -1,11 +1,12 @@
-# sar_core schematic: settling, supply current and acquisition
+# sar_core: settling, supply current and acquisition
 
 The core schematic (`netlist/sar_core.spice`) joins `cdac`, `bp_row`,
 `top_reset` and `comparator` with the top plate as one node, and the XSPICE
 register of `benches/sar_logic.spice` runs it. The benches below run on that
 schematic as the rows `settle/schematic`, `current/schematic`,
-`track_*/schematic`, `hold_droop/schematic` and `rail_alternation_*/schematic`,
-which stay pending until the core is laid out.
+`track_*/schematic`, `hold_droop/schematic` and `rail_alternation_*/schematic`
+until the core was laid out. Sections 1 to 5 are figures of the schematic;
+section 6 gives those of the extracted core, on which the rows now stand.
 
 ## 1 Settling
 
@@ -272,6 +273,59 @@ crossings.
 
 ## 5 Not yet run
 
-The extracted core waits for the core layout. Inputs other than the one near
-mid-scale for `current`, and a settle run with VIN at VDD, where the first
-transition goes up, have not been run.
+Inputs other than the one near mid-scale for `current`, and a settle run with
+VIN at VDD, where the first transition goes up, have not been run, on the
+schematic or the extracted core.
+
+## 6 The extracted core
+
+`sar_core` is laid out by `layout/sar_core.tcl` (137.44 um by 246.60 um,
+33,893 um2) and extracted with RC. Every core bench now runs on that netlist
+at its rows' corners, with KLU and the steps of `doc/core_study/costs.md`.
+The figures below come from `signoff sim signoff/sar_core.toml BENCH` on
+commit 8824e9b (the layout and the decks as committed there), one bench a
+run; the schematic column is the clean-clone CI run of commit bb6fefd.
+
+| figure | corner | schematic | extracted |
+|---|---|---|---|
+| `settle.time_us` | tt_1v80_27c | 0.0095 | 0.0227 |
+| | ss_1v62_m40c | 0.0147 | 0.0299 |
+| | ss_1v62_125c | 0.0122 | 0.0235 |
+| | ff_1v98_125c | 0.0058 | 0.0135 |
+| `current.avg_ua` | tt_1v80_27c | 0.0735 | 0.1585 |
+| | ss_1v62_m40c | 0.0691 | 0.1460 |
+| | ss_1v62_125c | 0.0737 | 0.1597 |
+| | ff_1v98_125c | 0.0950 | 0.1933 |
+| `current.leakage_ua` | ff_1v98_125c | | 0.0167 |
+| `hold.droop_lsb` | tt_1v80_27c | 0.038 | 0.031 |
+| | ss_1v62_m40c | 0.030 | 0.026 |
+| | ss_1v62_125c | 0.090 | 0.087 |
+| | ff_1v98_125c | 0.175 | 0.109 |
+| `track` overshoot, undershoot (V), error (LSB) | ss_1v62_m40c | 0, 0.416, 0.0008 | 0, 0.018, 0.0004 |
+| | ff_1v98_125c | 0, 0.151, 0.012 | 0, 0, 0.020 |
+| `alternate` shift (LSB), excursion (V), codes | tt_1v80_27c | 0, 0.346, 2 2 254 254 | 0, 0, 3 3 254 254 |
+| | ss_1v62_m40c | 0, 0.410, 2 2 253 253 | 0, 0.0047, 3 3 254 254 |
+| | ss_1v62_125c | 0, 0.297, 2 2 253 253 | 0, 0, 3 3 254 254 |
+| | ff_1v98_125c | 0, 0.274, 2 2 254 254 | 0, 0, 3 3 254 254 |
+
+Every core row holds on the extracted core, the two that the schematic
+missed included: `top` falls at most 0.018 V below VSS when SAMPLE falls
+(0.416 V on the schematic), so `track_undershoot` and
+`rail_alternation_excursion` are met and leave `signoff/pending`. Why the
+extracted core does not show the race of section 3.3 is not studied here;
+the extraction adds wiring resistance and capacitance to the bottom-plate
+nets and the drivers' gates, which slows the VSS devices' pull on the MAIN
+groups, and that is a likely cause, not a shown one. The schematic's
+undershoot stays recorded in section 3.3 as the schematic's behaviour.
+
+Settling takes about twice as long as on the schematic, whose top plate is
+one node, and stays below 30 ns against the row's 5 us. The current doubles
+because the extracted core holds the extracted comparator and its wiring,
+where the schematic core held the comparator's schematic (section 2). The
+extracted core converts 2.5 LSB to 3 and 253.5 LSB to 254 at every corner,
+one code above the behavioural loop of `sizing/sar_model.py` (2 and 253); the
+cause is not found, and no row reads it.
+
+The per-bit loading on the extracted core is in `bitload.md`: the channel
+and the top route add less than 0.0001 fF per unit to any group's
+capacitance to `top`, against the extracted `cdac` alone.

@@ -1,0 +1,90 @@
+# Costs of the core benches on the extracted sar_core
+
+The laid-out `sar_core` (commit 8824e9b) extracts with RC into a flat netlist
+of 21,365 lines: 16,211 resistors, 4,331 capacitors and 820 devices, about
+20,000 nodes. Every core bench now runs on it. This page gives what one run
+of each form costs there and on the core's schematic, from which the CI
+allocation in `doc/design_review.rst` (row R5) is set.
+
+## Method
+
+`doc/core_study/costs.sh RUN_FOLDER DECK OUT [OPTION]` runs a deck with
+ngspice alone, one thread, under signoff's start-up lines, on the header
+(models, corner, parameters) and the cells of a folder that `signoff sim`
+left, and prints the CPU seconds that `/usr/bin/time` reads (user plus
+system). The extracted folders come from `signoff sim signoff/sar_core.toml
+BENCH --corner C` at commit 8824e9b's layout, the schematic ones from the
+same with `--schematic`. `doc/core_study/cost_weights.sp` is the form of the
+linearity weights that section 7 of the plan names: `top` held at VCM by the
+reset, one operating point, then each of the 15 switched groups high in turn
+with a small signal on VREF (15 operating points and AC solves). It measures
+the cost only; the linearity bench is not written.
+
+The runs were made on the eight-core machine with other runs on other cores
+at the same time, so they are good to about 20 %: one offset run at
+tt_1v80_27c took 11.3 CPU-s here against 13.3 CPU-s alone in issue 14.
+
+## One run of each form, CPU seconds
+
+| form | solver | schematic tt_1v80_27c | schematic ss_1v62_m40c | extracted tt_1v80_27c | extracted ss_1v62_m40c |
+|---|---|---|---|---|---|
+| one conversion (`current`, Gear, longest step 500 ns) | KLU | 12.4 | 12.3 | 136 | 183 |
+| one conversion, as above | default | | | more than 600 (signoff's 10-minute time-out) | |
+| one conversion with the comparator clock held low | KLU | | | 73 | |
+| settle, two steps, longest step 20 ns (the form before) | KLU | | | 190 | 236 |
+| settle, two steps, longest step 500 ns (the form now) | KLU | 2.6 | 3.0 | 26.3 | 19.8 |
+| settle, longest step 20 ns | default | | | more than 600 (time-out) | |
+| operating point and 15 small-signal solves (`cost_weights.sp`) | KLU | 2.6 | 2.2 | 50.3 | 60.7 |
+| the same | default | | | 165 | |
+| hold, two 84 us holds, longest step 200 ns (the form before) | KLU | | | 51 | |
+| hold, longest step 1 us (the form now) | KLU | | | 30 | |
+| track, 16 transients and one operating point | KLU | | | | 251 |
+| alternate, four conversions, with a 1e12 ohm shunt | KLU | 44 | | 470 | |
+| alternate, four conversions | default | | | not finished after 13 CPU-minutes in its first conversion | |
+| one offset run of the comparator, no mismatch | KLU, reltol 1e-4 | 4.1 | 3.5 | 11.3 (RC comparator) | 8.6 (RC comparator) |
+
+The extracted core costs 10 to 20 times the schematic, and KLU is worth a
+factor of 3 to more than 5 on it. A conversion's comparator strobes take
+about half of its cost (136 against 73 CPU-s with the clock held low).
+
+## Checks of the forms
+
+- KLU against the default solver, `cost_weights.sp` on the extracted core at
+  tt_1v80_27c: the 15 magnitudes of v(top) agree to the five digits printed
+  (3.2763e-5 for MAIN6 to 5.129e-7 for SUBD), 50 against 165 CPU-s.
+- The settle step: `time_us` on the extracted core is 0.02269 us at
+  tt_1v80_27c and 0.02984 us at ss_1v62_m40c with the longest step of 20 ns
+  and of 500 ns alike.
+- The hold step: `droop_lsb` on the extracted core at tt_1v80_27c is 0.03100
+  with 200 ns steps and 0.03083 with 1 us steps.
+- The shunt in `alternate`: with KLU alone the extracted core's operating
+  point failed dynamic gmin stepping and true gmin stepping ran on for
+  minutes; with `rshunt=1e12` it converges. On the core's schematic at
+  tt_1v80_27c the bench with KLU and the shunt gives codes 2 and 254, no
+  shift and an excursion of 0.346 V, the figures of the clean-clone CI run of
+  commit 23db2af without either.
+- Gear against the trapezoidal rule for one conversion on the extracted core
+  at tt_1v80_27c: 136 against 116 CPU-s, but the trapezoidal rule puts
+  0.139 uA of ringing into `leakage_ua` (0.00059 uA with Gear), the fault
+  that section 2 of `results.md` found on the schematic, so `current` keeps
+  Gear.
+- A longer step in `current` does not pay: with 5 us the conversion took
+  153 CPU-s against 136 with 500 ns.
+
+## Figures of these runs
+
+These are runs of the forms above outside CI; the figures of record are
+those of the clean-clone CI run (`results.md` section 6).
+
+| figure | schematic | extracted |
+|---|---|---|
+| `current.avg_ua`, tt_1v80_27c | 0.0735 | 0.1585 |
+| `current.avg_ua`, ss_1v62_m40c | 0.0691 | 0.1460 |
+| `settle.time_us`, tt_1v80_27c | 0.0095 (CI of 738e922) | 0.0227 |
+| `settle.time_us`, ss_1v62_m40c | 0.0147 (CI of 738e922) | 0.0298 |
+| `hold.droop_lsb`, tt_1v80_27c | 0.038 | 0.031 |
+| `track`, ss_1v62_m40c | overshoot 0, undershoot 0.416 V, error 0.0008 LSB | overshoot 0, undershoot 0.018 V, error 0.0004 LSB |
+| `alternate`, tt_1v80_27c | codes 2 and 254, no shift, excursion 0.346 V | codes 3 and 254, no shift, excursion 0 |
+
+The extracted core's current includes the extracted comparator, which the
+schematic core's does not (section 2 of `results.md`).
