@@ -8,7 +8,8 @@ MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sk
 TILER   = $(wildcard tcl/becktile/*.tcl)
 LEAVES  = $(wildcard cells/*.mag)
 
-.PHONY: all netlist layout check-layout test signoff pending sizing switch-study acquisition-study clean
+.PHONY: all netlist layout check-layout test signoff pending sizing switch-study acquisition-study \
+	bitload-study clean
 
 all: netlist layout
 
@@ -69,7 +70,8 @@ check-layout: build/gds/comparator.gds build/gds/cdac.gds build/gds/bp_row.gds b
 
 # ------------------------------------------------------------------- test ---
 
-test: all
+# the core's layout tests read the extracted core
+test: all build/extracted/sar_core.spice
 	tclsh tests/tcl/all.tcl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory check-layout
@@ -88,6 +90,12 @@ switch-study:
 
 acquisition-study: netlist
 	$(PYTHON) doc/core_study/acquisition.py
+
+build/extracted/cdac.spice: build/mag/cdac.mag
+	signoff extract signoff/sar_core.toml cdac --out build/extract
+
+bitload-study: build/extracted/cdac.spice build/extracted/sar_core.spice
+	$(PYTHON) doc/core_study/bitload.py
 
 pending:
 	@echo "signoff/pending:"

@@ -84,41 +84,30 @@ review. The S, C and T rows name the study or run that made each figure.
      - ``benches/sar_logic.spice`` changes the word on the rising edge of
        its clock and drives CLK as its inverse; ``tests/test_sar_logic.py``
        converts fixed inputs in both modes with a behavioural comparator.
-       ``settle/schematic`` holds the row at every corner (15 ns at most,
-       ss_1v62_m40c) with the final value taken after a 50 us hold, and
-       ``tests/test_settle_bench.py`` fails a DAC with a 1.5 us time
-       constant. ``carry`` is open (``sar_core:spec:carry``), and the
-       extracted core waits for its layout (``sar_core:spec:settle``).
+       ``settle`` holds the row on the extracted core at every corner
+       (30 ns at most, ss_1v62_m40c; 15 ns on the schematic) with the final
+       value taken after a 50 us hold (``doc/core_study/results.md``
+       section 6), and ``tests/test_settle_bench.py`` fails a DAC with a
+       1.5 us time constant. ``carry`` is open (``sar_core:spec:carry``).
    * - R5
      - Transistor-level ramps, a 64-point FFT and both-mode energy runs at
        four corners take hours against a 60-minute CI.
      - serious
      - One conversion per corner in CI, short forms of ``fft`` and
        ``energy``, full forms outside CI, ``minutes`` set from measured times.
-     - Partly. CI time is measured for each change. With six cells signed
-       off, the ``settle`` and ``current`` benches on the schematic core and
-       four faults, ``bash .ci/run`` on a clean clone of main took 1,759 s
-       pinned to two cores (clean-clone run of commit 738e922), 957 s of it
-       in the fault runs. One transistor-level conversion of the schematic
-       core, whose top plate is a single node, with the XSPICE register took
-       23.9 s at tt_1v80_27c, 21.4 s at ss_1v62_m40c, 23.9 s at
-       ss_1v62_125c and 21.9 s at ff_1v98_125c (``benches/current.sp``
-       under signoff's start-up file, ngspice alone on one core each), so
-       ``current`` and ``settle`` are given 10 minutes each, which leaves
-       room for the extracted core. With Gear's method, which
-       ``benches/current.sp`` now uses (``doc/core_study/results.md``), the
-       ss_1v62_125c conversion took 30.7 s against 29.6 s with the
-       trapezoidal rule on the same core in one pair of runs. Its code, 128
-       for VIN = 128.37/256 VREF, equals the code of the behavioural loop in
-       ``sizing/sar_model.py`` for the same input and weights at every
-       corner. The two largest lines of the plan's CI allocation, the offset
-       runs and their repeat under ``input_half_width``, were measured on the
-       comparator's RC netlist: one offset run at tt_1v80_27c without
-       mismatch takes 13.3 CPU-s with ``reltol=1e-4`` and KLU (4.4 CPU-s on
-       the capacitance-only netlist, and 50.8 CPU-s for the earlier form of
-       the bench on the RC netlist), and the 160 sample runs 10.4 CPU-s on
-       average, so each line comes to about 1,700 CPU-s against its
-       allocation of 1,000 (``doc/comparator_study/results.md`` section 2).
+     - Partly. The allocation of section 9 of the plan is replaced by
+       costs measured on the extracted ``sar_core`` (section 2 below,
+       ``doc/core_study/costs.md``). On the extracted core one conversion
+       takes 136 CPU-s at tt_1v80_27c and 183 at ss_1v62_m40c with KLU
+       (12 on the schematic), the operating point with 15 small-signal
+       solves of the linearity weights 50 and 61 (2.6 and 2.2), and one
+       offset run of the RC comparator 8.0 in the form now committed
+       (4.1 on its schematic). What CI runs now, without ``linearity``,
+       ``carry``, ``energy`` and ``fft``, comes to about 7,000 CPU-s
+       against the plan's 6,000 for everything, so the plan's allocation
+       does not hold: section 2 gives each line, its overrun and the form
+       it takes. The CI wall time of each change is measured on a clean
+       clone pinned to two cores; the run of this change is in section 2.
    * - R6
      - An NMOS-only top-plate reset lets ``top`` reach 2.43 V at
        ss_1v62_m40c on a full-scale VIN step and fall below VSS on a falling
@@ -130,9 +119,10 @@ review. The S, C and T rows name the study or run that made each figure.
        and signed off alone (drc, lvs, pex). No reset that can be drawn
        follows the VIN gates, so the step is mended in the sequence (T4):
        with the reset period the ``track`` bench keeps ``top`` below VDD in
-       every case on the schematic core. ``top`` still falls 0.416 V below
-       VSS at ss_1v62_m40c when SAMPLE falls (T4), so ``track_undershoot``
-       stays open (``sar_core:spec:track_*``).
+       every case on the schematic core. ``top`` falls 0.416 V below VSS at
+       ss_1v62_m40c when SAMPLE falls on the schematic (T4), but 0.018 V on
+       the extracted core, where every ``track`` row is met
+       (``doc/core_study/results.md`` section 6).
    * - R7
      - A transmission gate is weakest just above VCM, not at full scale, so a
        full-scale tracking step hides a 2.1 LSB error at 0.88 V.
@@ -166,8 +156,9 @@ review. The S, C and T rows name the study or run that made each figure.
        ``top_reset`` L = 0.35 um (inverter) or 1.0 um, and signoff's lvs
        compares the sizes. All sixteen switches and the reset leak at most
        80 nA in any held state at ff_1v98_125c (``doc/switch_study``,
-       table 4). The ``current`` bench at ff_1v98_125c is not written
-       (``sar_core:spec:current``).
+       table 4). On the extracted core the ``current`` bench gives a held
+       leakage of 0.0167 uA and an average of 0.193 uA at ff_1v98_125c
+       (``doc/core_study/results.md`` section 6).
    * - M1
      - capm.2a was taken as the pitch rule, but capm.11 (1.34 um from a MiM
        cap to unrelated metal3) sets it.
@@ -229,8 +220,10 @@ review. The S, C and T rows name the study or run that made each figure.
        0.1 LSB (``doc/switch_study``, table 5). The ``hold`` bench on the
        schematic core gives 0.175 LSB at ff_1v98_125c and 0.090 LSB at
        ss_1v62_125c, with VIN at VREF the worse case
-       (``signoff sim signoff/sar_core.toml hold --schematic``); the row
-       waits for the extracted core (``sar_core:spec:hold_droop``).
+       (``signoff sim signoff/sar_core.toml hold --schematic``). On the
+       extracted core the row holds at every corner: 0.109 LSB at
+       ff_1v98_125c and 0.087 LSB at ss_1v62_125c
+       (``doc/core_study/results.md`` section 6).
        First figures from ``doc/review_study`` (``gen_leak.sh``,
        ``gen_cand.sh``, ``gen_ron.sh``, results in its ``results.md``).
    * - S2
@@ -248,8 +241,10 @@ review. The S, C and T rows name the study or run that made each figure.
        and ``tests/test_sar_logic.py`` checks the word from that edge until
        the MSB test. The ``alternate`` bench converts inputs 2.5 LSB inside
        each rail after both last words: no code shifts at any corner on the
-       schematic core, but ``top`` goes 0.410 V below VSS at ss_1v62_m40c
-       when SAMPLE falls (T4, ``sar_core:spec:rail_alternation_*``). First
+       schematic core, where ``top`` goes 0.410 V below VSS at ss_1v62_m40c
+       when SAMPLE falls (T4). On the extracted core no code shifts and
+       ``top`` goes at most 0.0047 V below VSS, so both rows are met
+       (``doc/core_study/results.md`` section 6). First
        figures from ``doc/review_study`` (``gen_case2.sh``, results in its
        ``results.md``).
    * - S3
@@ -351,8 +346,11 @@ review. The S, C and T rows name the study or run that made each figure.
        groups down faster than the VREF devices hold the SUB groups, and
        ``top`` reaches 0.416 V below VSS at ss_1v62_m40c (``track``) and
        0.410 V in ``alternate``. A weaker VSS device reduces it on the
-       schematic (0.112 V with 0.42/0.5), but ``bp_switch`` is not redrawn
-       yet (``sar_core:spec:track_*``, ``sar_core:spec:rail_alternation_*``).
+       schematic (0.112 V with 0.42/0.5). ``bp_switch`` is not redrawn: on
+       the extracted core ``top`` falls at most 0.018 V below VSS
+       (``track``) and 0.0047 V (``alternate``), and the rows are met; the
+       cause of the difference from the schematic is not studied
+       (``doc/core_study/results.md`` section 6).
    * - W1
      - Weights stepped on a floating ``top`` average the non-linear charge
        of the reset, the comparator gate and the junctions over swings of up
@@ -368,20 +366,27 @@ review. The S, C and T rows name the study or run that made each figure.
      - serious
      - A CI allocation in CPU-seconds per bench and fault, replaced by
        measured costs.
-     - Partly. Measured on the schematic core, one run costs about 50 CPU-s
-       for ``track``, 7 for ``hold`` and 70 for ``alternate`` a corner
-       (``doc/core_study/results.md`` section 3.4), and one offset run
-       14.6 CPU-s on the comparator's RC netlist (R5). The linearity runs
-       are not measured yet.
+     - Partly. Measured on the extracted core (section 2): the weights of
+       one linearity sample cost 50 to 61 CPU-s, so 80 samples and their
+       repeat under ``msb_unit_removed`` come to about 9,000 CPU-s against
+       1,600 allocated; the form that fits is not chosen yet
+       (``sar_core:spec:linearity``, issue 17). The core benches that exist
+       take 3,277 CPU-s at their corners against 1,100 allocated for them
+       and ``carry``.
    * - W3
      - Whole conversions in every core bench exceed the CI budget.
      - serious
      - Whole conversions only where a row needs a converted code, each
        started from a last word set by sources.
-     - Partly. ``alternate`` converts four times a corner, each from a last
-       word that sources hold until the register takes over in its reset
-       period; ``track`` and ``hold`` drive the word by sources and convert
-       nothing. ``carry``, ``fft`` and ``energy`` are not written.
+     - Partly. On the extracted core ``current`` converts once a corner
+       and ``alternate`` four times, each from a last word that sources
+       hold until the register takes over in its reset period; ``track``,
+       ``hold`` and ``settle`` drive the word by sources and convert
+       nothing. ``alternate`` alone takes 1,961 CPU-s at its four corners
+       (``doc/core_study/costs.md``). A form that gave the register its
+       first five decisions was tried and left out, because the skipped
+       strobes changed the code (``costs.md``). ``carry``, ``fft`` and
+       ``energy`` are not written.
    * - W4
      - The reset period costs reference energy that the energy model left
        out, about 63.5 C0 VREF^2 a conversion in split mode.
@@ -399,6 +404,106 @@ review. The S, C and T rows name the study or run that made each figure.
      - serious
      - The decks probe only labelled nets, and the top cell labels ``top``
        and the 16 bottom-plate nets.
-     - Partly. ``track``, ``hold`` and ``alternate`` probe and drive only
-       ``top`` inside the core. The core layout and its labels are not drawn
-       (``becktile:cell:sar_core``).
+     - Done for the benches that exist. ``layout/sar_core.tcl`` labels
+       ``top`` on the route's metal4 and ``bot_main6`` to ``bot_subd`` on
+       the channel's tracks in the top cell, and the shield check finds all
+       17 labels on the built core (``tests/test_core_layout.py``).
+       ``track``, ``hold`` and ``alternate`` probe and drive only ``top``
+       inside the core. No bench probes a bottom-plate net yet; the
+       linearity bench will (issue 17), and ``doc/core_study/bitload.py``
+       reads the 16 nets by those names from the extracted core.
+
+2 CI allocation, measured
+=========================
+
+The plan's allocation (section 9) set 6,000 CPU-seconds, 50 minutes on two
+cores. The table gives each line's measured cost on the extracted core,
+from ``doc/core_study/costs.md`` (runs of one deck on one core) and the
+clean-clone CI runs named. A part of later work is estimated from the
+measured cost of its form and marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 10 18 38
+
+   * - part
+     - runs
+     - plan, CPU-s
+     - measured, CPU-s
+     - form and note
+   * - build, own tests, own layout checks
+     -
+     - 400
+     - about 250 (130 s wall)
+     - as before; the core's shield, ring and coupling checks add 13 s
+   * - lock, drc, lvs, pex (seven cells)
+     -
+     - 300
+     - see the CI run below
+     - ``sar_core`` extracts with RC in Magic
+   * - comparator offset and memory, RC
+     - 160
+     - 1,000
+     - about 1,300 (8.0 at tt_1v80_27c a run)
+     - overruns by a third; the decision-time run left out of CI
+       (``timing=1`` outside it) and ``noopiter`` took a run from 11.8 to
+       8.0 CPU-s
+   * - ``input_half_width`` (offset again)
+     - 160
+     - 1,000
+     - about 1,300
+     - as the line above
+   * - noise, energy2b
+     - 5
+     - 150
+     - 309 and 5
+     - overruns twice; the trnoise cross-check runs at tt_1v80_27c only
+       (160 CPU-s a corner); ``noise_lsb`` comes from the frozen-bias
+       figure at every corner as before
+   * - layout faults (three builds and checks)
+     - 3
+     - 150
+     - see the CI run below
+     - each build now lays out ``sar_core`` too
+   * - linearity, 2 corners x 40 samples (issue 17)
+     - 80
+     - 800
+     - 4,000 to 4,900, estimated from 50 to 61 a sample
+     - overruns five to six times; form not chosen
+   * - ``msb_unit_removed`` (issue 17)
+     - 80
+     - 800
+     - as the line above
+     - as the line above
+   * - settle, current, track, hold, alternate on the extracted core
+     - 18
+     - 1,100 with carry
+     - 3,277: settle 85, current 643, hold 118, track 470 (two corners),
+       alternate 1,961
+     - overruns three times; KLU, 500 ns steps in ``settle`` and 1 us in
+       ``hold``; ``alternate`` keeps four whole conversions a corner
+   * - carry (issue 17)
+     - 2
+     - in the line above
+     - about 850, estimated: weights 61 and two conversions of 183 a corner
+     - not written
+   * - energy CI form (issue 18)
+     - 4
+     - 200
+     - about 300 a code-set run, estimated from one clock-held conversion
+       (73)
+     - not written
+   * - fft CI form (issue 18)
+     -
+     - 100
+     - about 150 a point; 64 points at a corner near 9,600
+     - none fits; ``make fft`` outside CI
+   * - total of what CI runs now
+     -
+     - 6,000 for everything
+     - about 7,000
+     - with the later lines about 17,000
+
+The CI wall time of this change, on a clean clone pinned to two cores with
+an empty home folder: see the closing of issue 16 and the row R5; the run
+is recorded in ``doc/core_study/costs.md``.

@@ -25,7 +25,14 @@ bottom-plate switch and the top-plate reset in `doc/switch_study`, and
 extracted comparator that matters for its offset equal to its mirror image
 within 10 % or 0.2 fF, every MOS gate of the comparator inside a closed guard
 ring of its kind, and every metal4 shape of the array's top plate over the
-grounded metal3 shield, apart from the stub necks and the exit cell. The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, xschem, Tcl 8.6,
+grounded metal3 shield, apart from the stub necks and the exit cell. The same
+checks run on the built `sar_core`: the shield check follows `top` from the
+array's exit to the landings at the reset and the comparator (named cell
+`sar_core_land`) and fails any metal of a bottom-plate net under the route,
+and the coupling check reads the comparator's nets inside the extracted core.
+`layout/sar_core.tcl` builds the core: `bp_row` under `cdac` with the
+bottom-plate channel between them, `top_reset` and the comparator above the
+array's exit, the shielded top route, supply straps and edge pins. The project needs Magic, Netgen, ngspice, KLayout, OpenVAF, xschem, Tcl 8.6,
 Python 3 with the packages in `requirements.txt`, the sky130A PDK under
 `PDK_ROOT`, and the sign-off command `signoff`. `.ci/run` installs the packages
 and checks that the tools are present.
@@ -82,6 +89,10 @@ its input is wrong. The calls are listed below.
 | `becktile::guard_ring NAME BOX TYPE` | the outer box {x1 y1 x2 y2} in um of the closed ring drawn in cell NAME around BOX {x1 y1 x2 y2}; an n-tap ring also gets n-well over that box | TYPE other than `ptap` or `ntap`, a box that is not four numbers or is empty, a cell NAME that already holds instances |
 | `becktile::grid WEIGHTS ?LIMIT?` | {rows cols}, the first shape that keeps every centroid within LIMIT pitches (1.0 by default) | as for cc_array's weights and grid |
 | `becktile::place WEIGHTS ROWS COLS` | the placement alone, {row col bit} per unit | bad weights or sizes, a grid too small |
+| `becktile::channel_order LOWER UPPER ?CLEARANCE?` | the nets of a channel from the track nearest the upper row down, so that no riser from a lower pin {net x} comes within CLEARANCE (0.70 um) of another net's riser from its upper end {net x} | a pin that is not {net x}, a net with two lower pins or no upper end, risers that block each other |
+| `becktile::bit_channel LOWER UPPER Y_LOW Y_TOP` | a dict net -> track centre; paints one metal2 track per net with metal3 risers from the metal2 pins whose tops lie at Y_LOW and up to the upper ends {net x y} | as channel_order, and tracks that do not fit above Y_LOW |
+| `becktile::top_route X Y1 Y2 LAND LANDINGS GAP1 GAP2` | the shield pieces {x1 y1 x2 y2}; paints a vertical metal4 route over a metal3 shield cut at each landing {x y}, an instance of landing cell LAND (`becktile::landing_cell NAME` draws it) | a landing off the route, an inverted route |
+| `becktile::via_stack X Y FROM TO` | vias from metal FROM up to metal TO at X Y with pads between | metals outside 1 to 4 or not rising |
 
 ## 3 Sign-off
 

@@ -22,7 +22,10 @@ the cost only; the linearity bench is not written.
 
 The runs were made on the eight-core machine with other runs on other cores
 at the same time, so they are good to about 20 %: one offset run at
-tt_1v80_27c took 11.3 CPU-s here against 13.3 CPU-s alone in issue 14.
+tt_1v80_27c took 11.8 CPU-s here against 13.3 CPU-s alone in issue 14.
+The four-corner totals of the core benches, from `signoff sim` of each bench
+on commit 8824e9b (user CPU of the whole command): `settle` 85, `current`
+643, `hold` 118, `track` (two corners) 470 and `alternate` 1,961 CPU-s.
 
 ## One run of each form, CPU seconds
 
@@ -41,7 +44,10 @@ tt_1v80_27c took 11.3 CPU-s here against 13.3 CPU-s alone in issue 14.
 | track, 16 transients and one operating point | KLU | | | | 251 |
 | alternate, four conversions, with a 1e12 ohm shunt | KLU | 44 | | 470 | |
 | alternate, four conversions | default | | | not finished after 13 CPU-minutes in its first conversion | |
-| one offset run of the comparator, no mismatch | KLU, reltol 1e-4 | 4.1 | 3.5 | 11.3 (RC comparator) | 8.6 (RC comparator) |
+| one offset run of the comparator, no mismatch, as in issue 14 | KLU, reltol 1e-4 | 4.1 | 3.5 | 11.8 (RC comparator) | 8.6 (RC comparator) |
+| the same with `noopiter` | KLU, reltol 1e-4 | | | 9.6 | |
+| the same with `noopiter` and no decision-time run (the form now) | KLU, reltol 1e-4 | | | 8.0 | |
+| `noise`, the four corners, trnoise cross-check at tt_1v80_27c only (the form now) | KLU, sparse for `.noise` | | | 309 in all | |
 
 The extracted core costs 10 to 20 times the schematic, and KLU is worth a
 factor of 3 to more than 5 on it. A conversion's comparator strobes take
@@ -69,7 +75,24 @@ about half of its cost (136 against 73 CPU-s with the clock held low).
   that section 2 of `results.md` found on the schematic, so `current` keeps
   Gear.
 - A longer step in `current` does not pay: with 5 us the conversion took
-  153 CPU-s against 136 with 500 ns.
+  153 CPU-s against 136 with 500 ns. Neither did `bypass=1` (177 CPU-s),
+  `trtol=10` (161) or `noopiter` (149) on the conversion, nor the
+  trapezoidal rule in `track` and `alternate`, which had not finished in
+  the time that Gear took.
+- `noopiter` in the offset bench: every trial's operating point fails its
+  first Newton attempt at the precharged latch and falls back to gmin
+  stepping. Going there at once took 22 operating points from 2.9 to
+  1.3 CPU-s, and the run at tt_1v80_27c gave the same `offset_mv`
+  (0.176863), `memory_mv` (0.001286) and `decision_ns` (7.34761).
+- The decision-time run (one 71 ns transient after the searches) was 1.4 of
+  9.4 CPU-s; no row reads `decision_ns` or `charge_fc`, so it runs only with
+  `timing=1`.
+- A form of `alternate` that gave the register the first five decisions and
+  strobed the comparator only for the last three cost a third less, but on
+  the core's schematic at tt_1v80_27c it converted 2.5 LSB to 3 where the
+  whole conversion gives 2, and its excursion came out 0.351 V against
+  0.346 V: the strobes on the floating `top` move it, so the skipped ones
+  change the code. It was not taken.
 
 ## Figures of these runs
 
