@@ -10,13 +10,18 @@ comparator: input offset by a binary search while strobing
 * keep the previous answer for a trial that has not resolved, which looks
 * like memory, so it is not read.
 *
-* A coarse search strobes once from the precharged state and finds the
-* flip point to 3.1 mV, so that the fault of a half-width input device is
-* measured too. Two fine searches then strobe once each trial from the
+* A coarse search strobes six times from the precharged state over
+* -100 mV to 100 mV and finds the flip point to 3.1 mV, so that the fault
+* of a half-width input device (46 mV to 72 mV) is measured too. Two fine
+* searches then strobe six times each from the
 * precharged state with the SR latch holding a high or a low decision, set
 * at the operating point, as the converter's comparator stands after a
 * decision and the 5 us of precharge that follow it. They find the flip
-* point to 0.05 mV. The offset is the mean of the fine flip points and the
+* point to 0.1 mV. The CI allocation set these counts (seven trials over
+* -200 mV to 200 mV and seven in each fine search before): on one sample at
+* tt_1v80_27c the offset moved from 0.1769 mV to 0.1781 mV and the memory
+* from 0.0013 mV to 0.0014 mV, for 10 % less time
+* (doc/core_study/costs.md). The offset is the mean of the fine flip points and the
 * memory the magnitude of their difference. A memory of up to 1.6 mV keeps
 * both flip points inside the fine windows; more may leave one outside, and
 * then no offset is printed. With timing=1 (`signoff sim
@@ -63,9 +68,9 @@ Sforceb outb forcedb release 0 force
 * values that must outlive each analysis's plot are kept in variables
 * coarse search, one strobe from the precharged state
 set bracketed = 1
-set lo = -0.2
-set hi = 0.2
-repeat 7
+set lo = -0.1
+set hi = 0.1
+repeat 6
   let mid = ($lo + $hi) / 2
   alterparam vh = $&mid
   alterparam vd = $&mid
@@ -80,7 +85,7 @@ repeat 7
   end
 end
 let coarse = ($lo + $hi) / 2
-if abs(coarse) > 0.195
+if abs(coarse) > 0.095
   set bracketed = 0
 end
 set coarse = "$&coarse"
@@ -95,7 +100,7 @@ foreach side 1 -1
   set hi = "$&edge"
   set tested_lo = 0
   set tested_hi = 0
-  repeat 7
+  repeat 6
     let mid = ($lo + $hi) / 2
     alterparam vh = $&mid
     alterparam vd = $&mid
@@ -117,7 +122,7 @@ foreach side 1 -1
   * The latch nodes still part in proportion to the input 7 ns after the
   * clock rises at the slow corners, so the flip point is interpolated
   * between the last trials on either side. Where they have already
-  * resolved, this gives the middle of the 0.05 mV bracket.
+  * resolved, this gives the middle of the 0.1 mV bracket.
   let flip = ($lo + $hi) / 2
   if $tested_lo = 1
     if $tested_hi = 1
@@ -142,7 +147,7 @@ if $bracketed = 1
   echo "offset_mv = $offset"
   echo "memory_mv = $memory"
 else
-  echo "search bracketed nothing: the flip point lies outside -200 mV to 200 mV, or a fine search left its window"
+  echo "search bracketed nothing: the flip point lies outside -100 mV to 100 mV, or a fine search left its window"
 end
 
 * one decision 1 mV above the offset, after a low decision

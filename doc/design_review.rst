@@ -101,9 +101,9 @@ review. The S, C and T rows name the study or run that made each figure.
        takes 136 CPU-s at tt_1v80_27c and 183 at ss_1v62_m40c with KLU
        (12 on the schematic), the operating point with 15 small-signal
        solves of the linearity weights 50 and 61 (2.6 and 2.2), and one
-       offset run of the RC comparator 8.0 in the form now committed
-       (4.1 on its schematic). What CI runs now, without ``linearity``,
-       ``carry``, ``energy`` and ``fft``, comes to about 7,000 CPU-s
+       offset run of the RC comparator 7.2 in the form now committed
+       (4.1 on its schematic in the form of issue 14). What CI runs now, without ``linearity``,
+       ``carry``, ``energy`` and ``fft``, comes to about 6,700 CPU-s
        against the plan's 6,000 for everything, so the plan's allocation
        does not hold: section 2 gives each line, its overrun and the form
        it takes. The CI wall time of each change is measured on a clean
@@ -444,14 +444,14 @@ measured cost of its form and marked so.
    * - comparator offset and memory, RC
      - 160
      - 1,000
-     - about 1,300 (8.0 at tt_1v80_27c a run)
-     - overruns by a third; the decision-time run left out of CI
-       (``timing=1`` outside it) and ``noopiter`` took a run from 11.8 to
-       8.0 CPU-s
+     - about 1,150 (7.2 at tt_1v80_27c a run)
+     - overruns by a seventh; the decision-time run left out of CI
+       (``timing=1`` outside it), ``noopiter``, and six trials in each
+       search took a run from 11.8 to 7.2 CPU-s
    * - ``input_half_width`` (offset again)
      - 160
      - 1,000
-     - about 1,300
+     - about 1,150
      - as the line above
    * - noise, energy2b
      - 5
@@ -501,8 +501,8 @@ measured cost of its form and marked so.
    * - total of what CI runs now
      -
      - 6,000 for everything
-     - about 7,000
-     - with the later lines about 17,000
+     - about 6,700
+     - with the later lines about 18,000, the FFT form left out
 
 The CI wall time of this change, on a clean clone pinned to two cores with
 an empty home folder: see the closing of issue 16 and the row R5; the run

@@ -64,7 +64,7 @@ def figure(output, name):
     return float(match.group(1)) if match else None
 
 
-@pytest.mark.parametrize("vos", [0.005, -0.0123, 0.1734])
+@pytest.mark.parametrize("vos", [0.005, -0.0123, 0.0734, -0.0901])
 def test_search_finds_a_known_offset(tmp_path, vos):
     output = run_deck(tmp_path, vos)
     assert figure(output, "offset_mv") == pytest.approx(vos * 1000, abs=0.1), output
@@ -84,7 +84,7 @@ def test_ci_form_leaves_the_timing_run_out(tmp_path):
     assert figure(output, "decision_ns") is None and figure(output, "charge_fc") is None
 
 
-@pytest.mark.parametrize("vos", [0.21, -0.21])
+@pytest.mark.parametrize("vos", [0.21, -0.21, 0.099, -0.099])
 def test_search_that_brackets_nothing_prints_no_offset(tmp_path, vos):
     output = run_deck(tmp_path, vos)
     assert figure(output, "offset_mv") is None

@@ -46,7 +46,8 @@ on commit 8824e9b (user CPU of the whole command): `settle` 85, `current`
 | alternate, four conversions | default | | | not finished after 13 CPU-minutes in its first conversion | |
 | one offset run of the comparator, no mismatch, as in issue 14 | KLU, reltol 1e-4 | 4.1 | 3.5 | 11.8 (RC comparator) | 8.6 (RC comparator) |
 | the same with `noopiter` | KLU, reltol 1e-4 | | | 9.6 | |
-| the same with `noopiter` and no decision-time run (the form now) | KLU, reltol 1e-4 | | | 8.0 | |
+| the same with `noopiter` and no decision-time run | KLU, reltol 1e-4 | | | 8.0 | |
+| the same with six trials over -100 mV to 100 mV and six in each fine search (the form now) | KLU, reltol 1e-4 | | | 7.2 | |
 | `noise`, the four corners, trnoise cross-check at tt_1v80_27c only (the form now) | KLU, sparse for `.noise` | | | 309 in all | |
 
 The extracted core costs 10 to 20 times the schematic, and KLU is worth a
@@ -87,6 +88,14 @@ about half of its cost (136 against 73 CPU-s with the clock held low).
 - The decision-time run (one 71 ns transient after the searches) was 1.4 of
   9.4 CPU-s; no row reads `decision_ns` or `charge_fc`, so it runs only with
   `timing=1`.
+- Fewer trials in the offset search: the coarse search over -100 mV to
+  100 mV in six trials keeps its 3.1 mV step (the half-width fault's offset
+  is 46 mV to 72 mV), and six trials in each fine search give a 0.1 mV
+  bracket. On one sample at tt_1v80_27c the offset moved from 0.176863 mV
+  to 0.178071 mV and the memory from 0.001286 mV to 0.001357 mV, in 7.2
+  against 8.0 CPU-s. Five fine trials (6.8 CPU-s, 0.185 mV and 0.0019 mV)
+  were not taken, because a resolved latch then leaves the memory to a
+  0.2 mV bracket.
 - A form of `alternate` that gave the register the first five decisions and
   strobed the comparator only for the last three cost a third less, but on
   the core's schematic at tt_1v80_27c it converted 2.5 LSB to 3 where the

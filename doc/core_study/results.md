@@ -271,6 +271,23 @@ over the design target of 0.1 LSB and above the specification's own corners
 while the hot, fast devices leak about as much; it is not added as a row. `track` and `alternate` were not run at the
 crossings.
 
+On the extracted core, `settle` and `hold` were run at the same crossings
+with `signoff sim doc/core_study/crossings.toml settle` and `... hold` on
+commit 102a16c with the configuration of commit 0745f00 (the layout of
+commit 8824e9b, the decks unchanged since).
+
+| crossing | `time_us` | `droop_lsb` |
+|---|---|---|
+| tt_1v80_27c | 0.0227 | 0.031 |
+| ss_1v98_m40c, high passives | 0.0173 | 0.028 |
+| ff_1v62_125c, low passives | 0.0208 | 0.128 |
+| ss_1v62_m40c, low passives | 0.0305 | 0.035 |
+
+Both rows hold at every crossing; the droop at ff_1v62_125c, 0.128 LSB, is
+over the design target of 0.1 LSB as on the schematic (0.217 LSB) and inside
+the row. `current`, `track` and `alternate` were not run at the crossings on
+the extracted core.
+
 ## 5 Not yet run
 
 Inputs other than the one near mid-scale for `current`, and a settle run with
