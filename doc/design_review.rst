@@ -504,6 +504,6 @@ measured cost of its form and marked so.
      - about 6,700
      - with the later lines about 18,000, the FFT form left out
 
-The CI wall time of this change, on a clean clone pinned to two cores with
-an empty home folder: see the closing of issue 16 and the row R5; the run
-is recorded in ``doc/core_study/costs.md``.
+The phases of the clean-clone CI run of commit 936cf41 are in
+``doc/core_study/costs.md`` (spec group 2,162 s on two cores); the wall time
+of the run that closes the core's layout is in the closing note of issue 16.

@@ -34,15 +34,18 @@ set plan [dict create \
     right_strap 112.00 \
     st_x        114.00 \
     tie_drop    9.00 \
-    comp_vss    {47.30 -0.30} \
-    comp_vdd    {6.50 37.10} \
+    comp_vss    {47.60 0} \
+    comp_vdd    {6.80 0} \
     reset_vss   {0.60 0.22} \
     reset_vdd   {8.60 12.83} \
     inn_pad     -0.15 \
     st_y        11.00]
-# comp_vss and comp_vdd are points on the metal1 of the comparator's p-tap
-# and n-tap rings, reset_vss and reset_vdd on top_reset's rails, in each
-# cell's own um; inn_pad is the comparator's inn pad centre less its label
+# comp_vss and comp_vdd are steps along the lower edges of the comparator's
+# p-tap and n-tap rings from their VSS and VDD labels, which lie on the
+# rings' metal1 at their lower left corners, so that a ring that moves with
+# its devices (the input_half_width fault's narrow pair) takes its stack
+# along; reset_vss and reset_vdd are points on top_reset's rails, in its
+# own um; inn_pad is the comparator's inn pad centre less its label
 dict with plan {}
 
 # -------------------------------------------------------------- blocks ---
@@ -151,9 +154,10 @@ becktile::rect m4 [expr {$px - 0.25}] $band_y1 [expr {$px + 0.25}] [expr {$py + 
 
 # the comparator's p-tap ring onto the band strap; the upper shield piece
 # onto the same stack
-lassign $comp_vss px py
-set px [expr {$px + $kdx}]
-set py [expr {$py + $kdy}]
+lassign $comp_vss step_x step_y
+lassign [becktile::label_at comparator VSS $kdx $kdy] px py
+set px [expr {$px + $step_x}]
+set py [expr {$py + $step_y}]
 becktile::via_stack $px $py 1 4
 becktile::rect m4 [expr {$px - 0.25}] $band_y1 [expr {$px + 0.25}] [expr {$py + 0.25}]
 becktile::rect m3 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$shield_x1 + 0.1}] [expr {$py + 0.25}]
@@ -166,9 +170,10 @@ set yt [expr {$top_y2 + 0.7}]
 becktile::rect m4 $vdd_x1 [expr {$vdd_y - 0.3}] $vdd_x2 $top_y2
 becktile::via3_row $vdd_x1 [expr {$vdd_y - 0.2}] $vdd_x2 [expr {$vdd_y + 0.2}]
 becktile::rect m4 $vdd_x1 $top_y1 [expr {$right_strap + 1.0}] $top_y2
-lassign $comp_vdd px py
-set px [expr {$px + $kdx}]
-set py [expr {$py + $kdy}]
+lassign $comp_vdd step_x step_y
+lassign [becktile::label_at comparator VDD $kdx $kdy] px py
+set px [expr {$px + $step_x}]
+set py [expr {$py + $step_y}]
 becktile::via_stack $px $py 1 4
 becktile::rect m4 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] $top_y1
 lassign $reset_vdd px py

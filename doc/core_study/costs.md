@@ -120,3 +120,21 @@ those of the clean-clone CI run (`results.md` section 6).
 
 The extracted core's current includes the extracted comparator, which the
 schematic core's does not (section 2 of `results.md`).
+
+## Clean-clone CI runs
+
+Pinned to two cores (`taskset -c 0,1`) with an empty home folder, on a
+clone of main:
+
+- commit 936cf41: the own build and tests took 86 s, lock, lvs, drc and
+  pex ended at 155 s, and the spec group took 2,162 s and ended at 2,248 s
+  with every row met but `linearity` and `carry` (pending). The fault
+  `input_half_width` then failed in its build: its narrower input pair
+  shortens the comparator, and the core's VDD via stack, placed at a fixed
+  point of the comparator's n-tap ring, fell off it (a DRC error in
+  `layout/sar_core.tcl`). The stack now steps from the ring's VDD label, and
+  the four fault builds lay out the core with no DRC error. The run stopped
+  there, so it has no whole wall time; the faults took 1,618 s in the
+  clean-clone run of commit bb6fefd, slowed by other runs beside it.
+- The wall time of the run that closes this change is given in the closing
+  note of issue 16.

@@ -325,6 +325,18 @@ run; the schematic column is the clean-clone CI run of commit bb6fefd.
 | | ss_1v62_125c | 0, 0.297, 2 2 253 253 | 0, 0, 3 3 254 254 |
 | | ff_1v98_125c | 0, 0.274, 2 2 254 254 | 0, 0, 3 3 254 254 |
 
+The clean-clone CI run of commit 936cf41, whose signoff met every one of
+these rows, gave `settle.time_us` of 0.0225, 0.0295, 0.0310 and 0.0134 us
+(tt_1v80_27c, ss_1v62_m40c, ss_1v62_125c, ff_1v98_125c), `current.avg_ua`
+of 0.1585, 0.1460, 0.1597 and 0.1933 uA, `hold.droop_lsb` of 0.031, 0.026,
+0.087 and 0.109 LSB, `track` undershoot 0.018 V and error 0.0004 LSB at
+ss_1v62_m40c and 0 V and 0.020 LSB at ff_1v98_125c with no overshoot, and
+no code shift with an excursion of 0.0044 V at ss_1v62_m40c and none
+elsewhere. The settling time at ss_1v62_125c (0.0310 us against 0.0235 us
+in the run above, on the same layout) is where `top` first stays inside the
+0.5 LSB band, which moves by a step of the waveform when the settled value
+lies near the band's edge.
+
 Every core row holds on the extracted core, the two that the schematic
 missed included: `top` falls at most 0.018 V below VSS when SAMPLE falls
 (0.416 V on the schematic), so `track_undershoot` and
