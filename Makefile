@@ -9,7 +9,7 @@ TILER   = $(wildcard tcl/becktile/*.tcl)
 LEAVES  = $(wildcard cells/*.mag)
 
 .PHONY: all netlist layout check-layout test signoff pending sizing switch-study acquisition-study \
-	bitload-study clean
+	bitload-study mc carry clean
 
 all: netlist layout
 
@@ -96,6 +96,21 @@ build/extracted/cdac.spice: build/mag/cdac.mag
 
 bitload-study: build/extracted/cdac.spice build/extracted/sar_core.spice
 	$(PYTHON) doc/core_study/bitload.py
+
+# 500-sample Monte Carlo of linearity and offset, outside CI
+MC_SAMPLES = 500
+mc: all
+	signoff sim signoff/sar_core.toml linearity comparator --samples $(MC_SAMPLES) --out build/mc
+	$(PYTHON) doc/core_study/mc.py build/mc/spec \
+		"signoff sim of linearity and comparator, $(MC_SAMPLES) samples, tree $$(git describe --always --dirty)" \
+		> doc/core_study/mc.md
+
+# conversions about the carries into codes 64, 128 and 192, outside CI
+carry: all
+	signoff sim signoff/outside_ci.toml carry --at carry=64,128,192 --out build/carry
+	$(PYTHON) doc/core_study/carry_table.py build/carry/spec \
+		"signoff sim of carry at carry=64,128,192, tree $$(git describe --always --dirty)" \
+		> doc/core_study/carry.md
 
 pending:
 	@echo "signoff/pending:"

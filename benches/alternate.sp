@@ -67,15 +67,15 @@ Xdut VDD VSS VREF VCM VIN SAMPLE_TOP SAMPLE MAIN6 MAIN5 MAIN4 MAIN3 MAIN2 MAIN1 
 + SUB6 SUB5 SUB4 SUB3 SUB2 SUB1 SUB0 SUBD CLK COMP sar_core
 
 .option method=gear
-* KLU: the extracted core holds about 20,000 nodes and 16,000 resistors,
+* KLU: the extracted core holds about 3,600 nodes and 16,000 resistors,
 * and ngspice's default solver had not finished the first conversion after
 * 13 minutes at tt_1v80_27c, against 118 CPU-s a conversion with KLU. With
-* KLU alone the operating point of the extracted core failed dynamic gmin
-* stepping; a 1e12 ohm shunt on every node lets it converge. On the core's
-* schematic at tt_1v80_27c the figures with the shunt equal those of the
-* clean-clone CI run without it (0.346 V, codes 2 and 254;
-* doc/core_study/costs.md).
-.option klu rshunt=1e12
+* KLU alone the operating point of the extracted core once failed dynamic
+* gmin stepping, so every node gets a shunt. The shunt is 1e15 ohm, not
+* 1e12: the extraction cuts top into about 400 pieces, each with its own
+* shunt, and at 1e12 ohm they drew 0.9 mV from the floating top every 10 us
+* and raised the code of both rail inputs by one (doc/core_study/linearity.md).
+.option klu rshunt=1e15
 
 .control
 foreach case 1 2 3 4

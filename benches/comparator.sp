@@ -13,15 +13,16 @@ comparator: input offset by a binary search while strobing
 * A coarse search strobes six times from the precharged state over
 * -100 mV to 100 mV and finds the flip point to 3.1 mV, so that the fault
 * of a half-width input device (46 mV to 72 mV) is measured too. Two fine
-* searches then strobe six times each from the
+* searches then strobe five times each from the
 * precharged state with the SR latch holding a high or a low decision, set
 * at the operating point, as the converter's comparator stands after a
-* decision and the 5 us of precharge that follow it. They find the flip
-* point to 0.1 mV. The CI allocation set these counts (seven trials over
-* -200 mV to 200 mV and seven in each fine search before): on one sample at
-* tt_1v80_27c the offset moved from 0.1769 mV to 0.1781 mV and the memory
-* from 0.0013 mV to 0.0014 mV, for 10 % less time
-* (doc/core_study/costs.md). The offset is the mean of the fine flip points and the
+* decision and the 5 us of precharge that follow it. They bracket the flip
+* point to 0.2 mV, and the latch margins of the last trials either side
+* place it inside the bracket. The CI time set these counts (seven trials
+* over -200 mV to 200 mV and seven in each fine search at first, then six):
+* against six fine trials, five moved the offsets of seven samples of the
+* clean-clone CI run of commit d1ea515 by at most 0.05 mV and their memory
+* by at most 0.0008 mV (doc/core_study/costs.md). The offset is the mean of the fine flip points and the
 * memory the magnitude of their difference. A memory of up to 1.6 mV keeps
 * both flip points inside the fine windows; more may leave one outside, and
 * then no offset is printed. With timing=1 (`signoff sim
@@ -100,7 +101,7 @@ foreach side 1 -1
   set hi = "$&edge"
   set tested_lo = 0
   set tested_hi = 0
-  repeat 6
+  repeat 5
     let mid = ($lo + $hi) / 2
     alterparam vh = $&mid
     alterparam vd = $&mid
@@ -129,7 +130,7 @@ foreach side 1 -1
       let flip = $lo + ($hi - $lo) * $margin_lo / ($margin_lo - $margin_hi)
     end
   end
-  if abs(flip - $coarse) > 0.0031
+  if abs(flip - $coarse) > 0.0030
     set bracketed = 0
   end
   if $side > 0

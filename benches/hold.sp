@@ -40,7 +40,7 @@ Xdut VDD VSS VREF VCM VIN SAMPLE_TOP SAMPLE LOW LOW LOW LOW LOW LOW LOW
 + HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH CLK COMP sar_core
 
 .option method=gear
-* KLU: the extracted core holds about 20,000 nodes and 16,000 resistors,
+* KLU: the extracted core holds about 3,600 nodes and 16,000 resistors,
 * and ngspice's default solver is about three times slower on a
 * small-signal solve (cost_weights.sp: 165 against 50 CPU-s at tt_1v80_27c) (doc/core_study/costs.md).
 .option klu

@@ -11,12 +11,12 @@ noise: comparator input-referred noise at frozen bias and with a noisy input
 * the frequencies where the gate-drain capacitance of the input pair takes
 * over. noise_op_mv = sqrt(S / (2 t_int)).
 *
-* The trnoise cross-check runs at tt_1v80_27c only, the one corner at
-* 1.8 V and 27 C, where probit = 1 is written: noise_lsb comes from the
-* frozen-bias figure at every corner, the probit figure is a printed
-* cross-check of it, and its 400 decisions cost about 160 CPU-s a corner,
-* more than the CI allocation carries at four corners
-* (doc/design_review.rst, R5).
+* The trnoise cross-check runs only with cross_check=1 (`signoff sim
+* signoff/sar_core.toml noise --at cross_check=1`), where probit = 1 is
+* written: noise_lsb comes from the frozen-bias figure at every corner, the
+* probit figure is a printed cross-check of it, and its 400 decisions cost
+* about 160 CPU-s a corner, which the CI time no longer carries even at
+* tt_1v80_27c alone (doc/design_review.rst, R5).
 *
 * The trnoise source has a one-sided density of 2 na^2 nt below 1 / (2 nt).
 * Its timepoints every nt make the transient costly, so the low phase is
@@ -25,7 +25,7 @@ noise: comparator input-referred noise at frozen bias and with a noisy input
 * state of a long precharge. A decision is high when right stands above left
 * at the end of the high phase, the state that sets out high.
 
-.param vd=0 na=0 nt=0
+.param vd=0 na=0 nt=0 cross_check=0
 .param tdelay=1n tedge=50p thigh=10n tperiod=40n
 .param clock_low=0 assist_on=0 rest_tail=0
 .param rhold=1e12 hold_x=0 hold_y=0 hold_left=0 hold_right=0
@@ -64,9 +64,8 @@ Vhold_right held_right 0 {hold_right}
 Hdrain_x drain_x 0 Vhold_x 1
 Hdrain drain drain_x Vhold_y -1
 
-* the temperature, to tell tt_1v80_27c
-Btemper celsius 0 V = temper
-Rtemper celsius 0 1meg
+* the trnoise cross-check on request
+Vcross_check cross_check_flag 0 {cross_check}
 
 * latch threshold
 Xlatch_probe VDD VDD probe VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
@@ -90,8 +89,8 @@ Rtop top 0 1e15
 op
 let supply = v(vdd)
 set supply = "$&supply"
-let at_tt = abs(v(vdd) - 1.8) lt 1e-6 and abs(v(celsius) - 27) lt 1e-6
-set probit = "$&at_tt"
+let run_probit = v(cross_check_flag) gt 0.5
+set probit = "$&run_probit"
 let tail = v(xdut.tail)
 alterparam rest_tail = $&tail
 alterparam assist_on = 1

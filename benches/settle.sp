@@ -27,7 +27,7 @@ Vclk CLK 0 0
 Xdut VDD VSS VREF VCM VIN SAMPLE_TOP SAMPLE VSS VSS VSS VSS VSS VSS VSS
 + SUB6 HIGH HIGH HIGH HIGH HIGH HIGH HIGH CLK COMP sar_core
 
-* KLU: the extracted core holds about 20,000 nodes and 16,000 resistors,
+* KLU: the extracted core holds about 3,600 nodes and 16,000 resistors,
 * and ngspice's default solver had not finished this deck after 600 CPU-s at
 * tt_1v80_27c; with KLU it took 190 CPU-s (doc/core_study/costs.md).
 .option klu

@@ -64,7 +64,7 @@ Xdut VDD VSS VREF VCM VIN SAMPLE_TOP SAMPLE MAIN6 MAIN5 MAIN4 MAIN3 MAIN2 MAIN1 
 + SUB6 SUB5 SUB4 SUB3 SUB2 SUB1 SUB0 SUBD CLK COMP sar_core
 
 .option method=gear
-* KLU: the extracted core holds about 20,000 nodes and 16,000 resistors,
+* KLU: the extracted core holds about 3,600 nodes and 16,000 resistors,
 * and ngspice's default solver is about three times slower on a
 * small-signal solve (cost_weights.sp: 165 against 50 CPU-s at tt_1v80_27c) (doc/core_study/costs.md).
 .option klu

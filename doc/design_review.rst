@@ -57,10 +57,12 @@ review. The S, C and T rows name the study or run that made each figure.
      - serious
      - One weight list, ``design/weights.tcl``, read by the tiler and by the
        netlist script. The fault edits that list, so LVS stays clean.
-     - Partly. ``layout/cdac.tcl`` and ``netlist/cdac_netlist.tcl`` both read
+     - Done. ``layout/cdac.tcl`` and ``netlist/cdac_netlist.tcl`` both read
        the list, ``tests/test_netlist.py`` checks the typed-out units, and
-       signoff's lvs of ``cdac`` passes. The ``msb_unit_removed`` fault waits
-       for the linearity bench (``becktile:fault:msb_unit_removed``).
+       signoff's lvs of ``cdac`` passes. ``tests/faults/msb_unit_removed.patch``
+       gives SUB[6] 63 units and a dummy in the freed site; lvs and drc pass
+       on the faulted copy, and ``spec:linearity`` catches it with DNL -1 at
+       code 127 in every sample (``doc/core_study/linearity.md`` section 4).
    * - R3
      - ``.noise`` at CLK high sits at the metastable point (4.7 LSB rms, no
        meaning), and a transient probit fit only measures the bandwidth of
@@ -102,11 +104,11 @@ review. The S, C and T rows name the study or run that made each figure.
        (12 on the schematic), the operating point with 15 small-signal
        solves of the linearity weights 50 and 61 (2.6 and 2.2), and one
        offset run of the RC comparator 7.2 in the form now committed
-       (4.1 on its schematic in the form of issue 14). What CI runs now, without ``linearity``,
-       ``carry``, ``energy`` and ``fft``, comes to about 6,700 CPU-s
-       against the plan's 6,000 for everything, so the plan's allocation
-       does not hold: section 2 gives each line, its overrun and the form
-       it takes. The CI wall time of each change is measured on a clean
+       (4.1 on its schematic in the form of issue 14). What CI runs now,
+       ``linearity`` and its fault included and ``carry``, ``energy`` and
+       ``fft`` left out, comes to about 7,300 CPU-s against the plan's 6,000
+       for everything, so the plan's allocation does not hold: section 2
+       gives each line, its overrun and the form it takes. The CI wall time of each change is measured on a clean
        clone pinned to two cores; the run of this change is in section 2.
    * - R6
      - An NMOS-only top-plate reset lets ``top`` reach 2.43 V at
@@ -359,20 +361,26 @@ review. The S, C and T rows name the study or run that made each figure.
      - serious
      - Weights measured with ``top`` held at VCM, transitions in closed
        form, and a test on an ideal array.
-     - Open. The ``linearity`` bench is not written
-       (``sar_core:spec:linearity``).
+     - Done. ``linearity`` takes each group's capacitance to ``top`` from the
+       extracted core with the sample's mismatch, which is what the held top
+       plate's response measures; ``doc/core_study/weights_check.py`` runs
+       that response (15 AC solves with ``top`` held at VCM) on the same
+       sample and agrees within 5e-6 a group and 0.00009 LSB of DNL. On the
+       ideal array the response gives DNL of 0.00007 LSB at ss_1v62_m40c
+       (``linearity.md`` section 2); ``tests/test_linearity_bench.py`` holds
+       the hand cases.
    * - W2
      - The linearity row and its fault re-run did not fit the CI time.
      - serious
      - A CI allocation in CPU-seconds per bench and fault, replaced by
        measured costs.
-     - Partly. Measured on the extracted core (section 2): the weights of
-       one linearity sample cost 50 to 61 CPU-s, so 80 samples and their
-       repeat under ``msb_unit_removed`` come to about 9,000 CPU-s against
-       1,600 allocated; the form that fits is not chosen yet
-       (``sar_core:spec:linearity``, issue 17). The core benches that exist
-       take 3,277 CPU-s at their corners against 1,100 allocated for them
-       and ``carry``.
+     - Partly. Measured on the extracted core (section 2): the held top
+       plate's response costs 20 to 60 CPU-s a sample, so ``linearity``
+       reads the same capacitances in 3.5 CPU-s a sample, and its 80
+       samples and their repeat under ``msb_unit_removed`` take about 560
+       CPU-s against 1,600 allocated. ``carry`` (370 CPU-s a corner) does not
+       fit beside the core benches that exist (3,277 CPU-s against 1,100) and
+       runs in ``make carry``; its row stays in ``signoff/pending``.
    * - W3
      - Whole conversions in every core bench exceed the CI budget.
      - serious
@@ -408,10 +416,11 @@ review. The S, C and T rows name the study or run that made each figure.
        ``top`` on the route's metal4 and ``bot_main6`` to ``bot_subd`` on
        the channel's tracks in the top cell, and the shield check finds all
        17 labels on the built core (``tests/test_core_layout.py``).
-       ``track``, ``hold`` and ``alternate`` probe and drive only ``top``
-       inside the core. No bench probes a bottom-plate net yet; the
-       linearity bench will (issue 17), and ``doc/core_study/bitload.py``
-       reads the 16 nets by those names from the extracted core.
+       ``track``, ``hold``, ``alternate`` and ``carry`` probe only ``top``
+       inside the core, and ``linearity`` finds each group's capacitors by
+       the labelled names of the 16 bottom-plate nets and ``top`` (and their
+       extracted pieces, NET__*), so it ran on the faulted layout of
+       ``msb_unit_removed``.
 
 2 CI allocation, measured
 =========================
@@ -444,37 +453,39 @@ measured cost of its form and marked so.
    * - comparator offset and memory, RC
      - 160
      - 1,000
-     - about 1,150 (7.2 at tt_1v80_27c a run)
-     - overruns by a seventh; the decision-time run left out of CI
-       (``timing=1`` outside it), ``noopiter``, and six trials in each
-       search took a run from 11.8 to 7.2 CPU-s
+     - about 1,050, estimated from 7.2 a run with six fine trials
+     - the decision-time run left out of CI (``timing=1`` outside it),
+       ``noopiter`` and six trials in each search took a run from 11.8 to
+       7.2 CPU-s, and five fine trials save two of its 18 transients
    * - ``input_half_width`` (offset again)
      - 160
      - 1,000
-     - about 1,150
-     - as the line above
+     - about 1,050
+     - as the line above; signoff gives each of the five faults one of the
+       two cores, so this rerun sets the length of the faults group
    * - noise, energy2b
      - 5
      - 150
-     - 309 and 5
-     - overruns twice; the trnoise cross-check runs at tt_1v80_27c only
-       (160 CPU-s a corner); ``noise_lsb`` comes from the frozen-bias
-       figure at every corner as before
+     - about 150 and 5
+     - ``noise_lsb`` comes from the frozen-bias figure at every corner as
+       before; the trnoise cross-check (160 CPU-s a corner) runs only with
+       ``cross_check=1``, outside CI
    * - layout faults (three builds and checks)
      - 3
      - 150
      - see the CI run below
      - each build now lays out ``sar_core`` too
-   * - linearity, 2 corners x 40 samples (issue 17)
+   * - linearity, 2 corners x 40 samples
      - 80
      - 800
-     - 4,000 to 4,900, estimated from 50 to 61 a sample
-     - overruns five to six times; form not chosen
-   * - ``msb_unit_removed`` (issue 17)
+     - about 280 (3.5 a sample)
+     - the capacitances read from the extracted core with mismatch; the
+       held top plate's response (20 to 60 a sample) checks them outside CI
+   * - ``msb_unit_removed``
      - 80
      - 800
-     - as the line above
-     - as the line above
+     - about 280 and a build
+     - runs beside ``input_half_width``, one core each
    * - settle, current, track, hold, alternate on the extracted core
      - 18
      - 1,100 with carry
@@ -482,11 +493,11 @@ measured cost of its form and marked so.
        alternate 1,961
      - overruns three times; KLU, 500 ns steps in ``settle`` and 1 us in
        ``hold``; ``alternate`` keeps four whole conversions a corner
-   * - carry (issue 17)
+   * - carry
      - 2
      - in the line above
-     - about 850, estimated: weights 61 and two conversions of 183 a corner
-     - not written
+     - 740 (370 a corner at ss_1v62_m40c)
+     - outside CI (``make carry``), the row stays pending
    * - energy CI form (issue 18)
      - 4
      - 200
@@ -501,9 +512,12 @@ measured cost of its form and marked so.
    * - total of what CI runs now
      -
      - 6,000 for everything
-     - about 6,700
-     - with the later lines about 18,000, the FFT form left out
+     - about 7,300
+     - with the energy form about 8,500, carry and the FFT form left out
 
-The phases of the clean-clone CI run of commit 936cf41 are in
-``doc/core_study/costs.md`` (spec group 2,162 s on two cores); the wall time
-of the run that closes the core's layout is in the closing note of issue 16.
+The phases of the clean-clone CI runs of commits 936cf41 and d1ea515 are in
+``doc/core_study/costs.md``: spec group 2,162 s and 2,465 s on two cores,
+and the faults group 1,412 s at d1ea515, set by the offset row's rerun under
+``input_half_width`` on one core. The run of d1ea515 took 3,992 s with other
+runs on the machine, over the 60-minute limit; the CI time of the change
+that adds ``linearity`` is in its closing note.

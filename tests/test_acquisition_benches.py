@@ -281,3 +281,18 @@ def test_recorded_codes_at_ss_1v62_m40c_are_the_behavioural_loops():
 def test_recorded_codes_at_tt_1v80_27c_are_the_behavioural_loops():
     result = alternate.figures(alternate.read(CASES / "alternate_tt_1v80_27c.txt"))
     assert {case: int(result[f"code_{case}"]) for case in range(1, 5)} == loop_codes()
+
+
+def test_extracted_core_converts_the_loops_codes_with_the_small_shunt():
+    # alternate.sp on the extracted core at tt_1v80_27c with rshunt=1e15
+    result = alternate.figures(alternate.read(CASES / "alternate_extracted_tt_1v80_27c.txt"))
+    assert {case: int(result[f"code_{case}"]) for case in range(1, 5)} == loop_codes()
+
+
+def test_extracted_core_read_one_code_high_with_the_large_shunt():
+    # the same run with rshunt=1e12, from the clean-clone CI run of commit
+    # d1ea515: the shunts on the ~400 pieces of top drew charge from it
+    result = alternate.figures(alternate.read(CASES / "alternate_extracted_shunt_1e12_tt_1v80_27c.txt"))
+    codes = loop_codes()
+    assert {case: int(result[f"code_{case}"]) for case in range(1, 5)} == \
+        {case: code + 1 for case, code in codes.items()}

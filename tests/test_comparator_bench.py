@@ -106,10 +106,11 @@ def test_memory_is_the_distance_between_flip_points(tmp_path, hys):
 
 @pytest.mark.parametrize("hys", [0.0008, 0.0015])
 def test_saturated_latch_nodes_give_the_middle_of_the_bracket(tmp_path, hys):
-    # each flip point lies within half the 0.1 mV bracket
+    # each flip point lies within half the 0.2 mV bracket of five fine
+    # trials
     output = run_deck(tmp_path, 0.0037, hys=hys)
-    assert figure(output, "memory_mv") == pytest.approx(hys * 1000, abs=0.1001), output
-    assert figure(output, "offset_mv") == pytest.approx(3.7, abs=0.05)
+    assert figure(output, "memory_mv") == pytest.approx(hys * 1000, abs=0.2001), output
+    assert figure(output, "offset_mv") == pytest.approx(3.7, abs=0.1)
 
 
 def test_memory_beyond_the_fine_window_prints_no_offset(tmp_path):

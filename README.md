@@ -21,7 +21,12 @@ Two commands build and check the project from a clean clone.
 writes them to `design/params.tcl` and `design/params.spice`, `make switch-study` runs the study of the
 bottom-plate switch and the top-plate reset in `doc/switch_study`, and
 `make acquisition-study` weighs the reset period against slowed VIN gates in
-`doc/core_study/acquisition.md`. `make check-layout` runs the own layout checks alone: every coupling of the
+`doc/core_study/acquisition.md`. `make mc` runs 500 mismatch samples of
+`linearity` and the comparator's offset through `signoff sim` and writes
+`doc/core_study/mc.md`, and `make carry` converts either side of the
+transitions into codes 64, 128 and 192 at the two linearity corners
+(`signoff/outside_ci.toml`, whose benches do not fit the CI time) and writes
+`doc/core_study/carry.md`. Both take tens of minutes on eight cores. `make check-layout` runs the own layout checks alone: every coupling of the
 extracted comparator that matters for its offset equal to its mirror image
 within 10 % or 0.2 fF, every MOS gate of the comparator inside a closed guard
 ring of its kind, and every metal4 shape of the array's top plate over the

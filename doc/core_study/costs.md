@@ -1,8 +1,8 @@
 # Costs of the core benches on the extracted sar_core
 
 The laid-out `sar_core` (commit 8824e9b) extracts with RC into a flat netlist
-of 21,365 lines: 16,211 resistors, 4,331 capacitors and 820 devices, about
-20,000 nodes. Every core bench now runs on it. This page gives what one run
+of 21,365 lines: 16,211 resistors, 4,331 capacitors and 820 devices on
+3,577 nodes, 1,240 of them pieces of VSS and VDD and 396 of `top`. Every core bench now runs on it. This page gives what one run
 of each form costs there and on the core's schematic, from which the CI
 allocation in `doc/design_review.rst` (row R5) is set.
 
@@ -42,7 +42,11 @@ on commit 8824e9b (user CPU of the whole command): `settle` 85, `current`
 | hold, two 84 us holds, longest step 200 ns (the form before) | KLU | | | 51 | |
 | hold, longest step 1 us (the form now) | KLU | | | 30 | |
 | track, 16 transients and one operating point | KLU | | | | 251 |
-| alternate, four conversions, with a 1e12 ohm shunt | KLU | 44 | | 470 | |
+| alternate, four conversions, with a 1e12 ohm shunt (the form before) | KLU | 44 | | 470 | |
+| alternate, four conversions, with a 1e15 ohm shunt (the form now) | KLU | | | 489 | |
+| linearity, read of the units and wiring (the CI form) | | | | | 3.5 |
+| linearity weights as the held top plate's response (`weights_ac.sp`) | KLU | | | | 59.5 |
+| carry, weights and two conversions | KLU | | | | 370 |
 | alternate, four conversions | default | | | not finished after 13 CPU-minutes in its first conversion | |
 | one offset run of the comparator, no mismatch, as in issue 14 | KLU, reltol 1e-4 | 4.1 | 3.5 | 11.8 (RC comparator) | 8.6 (RC comparator) |
 | the same with `noopiter` | KLU, reltol 1e-4 | | | 9.6 | |
@@ -70,6 +74,12 @@ about half of its cost (136 against 73 CPU-s with the clock held low).
   tt_1v80_27c the bench with KLU and the shunt gives codes 2 and 254, no
   shift and an excursion of 0.346 V, the figures of the clean-clone CI run of
   commit 23db2af without either.
+  That check was blind on the schematic, where `top` is one node. On the
+  extracted core `top` is 396 pieces, each with its own shunt, and at
+  1e12 ohm they drew 0.9 mV from the floating `top` every 10 us, enough to
+  raise both rail inputs' codes by one (3 and 254). The shunt is now
+  1e15 ohm: the same conversions at tt_1v80_27c give 2 and 253 in 489
+  CPU-s (`linearity.md` section 5).
 - Gear against the trapezoidal rule for one conversion on the extracted core
   at tt_1v80_27c: 136 against 116 CPU-s, but the trapezoidal rule puts
   0.139 uA of ringing into `leakage_ua` (0.00059 uA with Gear), the fault
@@ -96,6 +106,14 @@ about half of its cost (136 against 73 CPU-s with the clock held low).
   against 8.0 CPU-s. Five fine trials (6.8 CPU-s, 0.185 mV and 0.0019 mV)
   were not taken, because a resolved latch then leaves the memory to a
   0.2 mV bracket.
+- Five trials in each fine search, for the CI time of issue 17: on seven
+  samples of the clean-clone CI run of commit d1ea515 (tt_1v80_27c samples
+  1 to 3, ss_1v62_m40c 1 and 2, ss_1v62_125c 4, ff_1v98_125c 1) the offsets
+  moved by 0.0001 to 0.049 mV against six trials (ff_1v98_125c sample 1,
+  -0.613 to -0.662 mV) and the memory by at most 0.0008 mV (tt_1v80_27c
+  sample 2, 0.0016 to 0.0024 mV). Two of 18 transients go.
+- The trnoise cross-check of `noise` (160 CPU-s) runs only with
+  `cross_check=1`; `noise_lsb` at tt_1v80_27c stays 0.041148 without it.
 - A form of `alternate` that gave the register the first five decisions and
   strobed the comparator only for the last three cost a third less, but on
   the core's schematic at tt_1v80_27c it converted 2.5 LSB to 3 where the
@@ -136,5 +154,14 @@ clone of main:
   the four fault builds lay out the core with no DRC error. The run stopped
   there, so it has no whole wall time; the faults took 1,618 s in the
   clean-clone run of commit bb6fefd, slowed by other runs beside it.
-- The wall time of the run that closes this change is given in the closing
-  note of issue 16.
+- commit d1ea515: exit 0, SIGNOFF OPEN, the four faults caught, in
+  3,992 s: the own build and tests to 113 s, lock, lvs, drc and pex to
+  134 s, the spec group 2,465 s, the faults group 1,412 s. Other runs of
+  issue 17 shared the machine on its other cores, and the run is over the
+  60-minute limit. In the faults group signoff gave each of the four faults
+  one core, and the offset row's 160 runs under `input_half_width` took
+  1,380 s alone on one of them.
+- The CI time of the change that adds `linearity` and its fault is given
+  in its closing note. For it the fine searches of the offset bench take
+  five trials and the noise bench's trnoise cross-check runs only on
+  request.

@@ -351,9 +351,13 @@ Settling takes about twice as long as on the schematic, whose top plate is
 one node, and stays below 30 ns against the row's 5 us. The current doubles
 because the extracted core holds the extracted comparator and its wiring,
 where the schematic core held the comparator's schematic (section 2). The
-extracted core converts 2.5 LSB to 3 and 253.5 LSB to 254 at every corner,
-one code above the behavioural loop of `sizing/sar_model.py` (2 and 253); the
-cause is not found, and no row reads it.
+codes 3 and 254 of the extracted column, one above the behavioural loop of
+`sizing/sar_model.py` (2 and 253), came from the deck: its `rshunt=1e12`
+shunts each of the 396 pieces into which the extraction cuts `top`, and they
+drew 0.9 mV from the floating `top` every 10 us. With `rshunt=1e15` the
+extracted core converts 2.5 LSB to 2 and 253.5 LSB to 253 at tt_1v80_27c,
+with no shift and no excursion (`linearity.md` section 5); CI runs the
+other corners.
 
 The per-bit loading on the extracted core is in `bitload.md`: the channel
 and the top route add less than 0.0001 fF per unit to any group's
