@@ -519,5 +519,8 @@ The phases of the clean-clone CI runs of commits 936cf41 and d1ea515 are in
 ``doc/core_study/costs.md``: spec group 2,162 s and 2,465 s on two cores,
 and the faults group 1,412 s at d1ea515, set by the offset row's rerun under
 ``input_half_width`` on one core. The run of d1ea515 took 3,992 s with other
-runs on the machine, over the 60-minute limit; the CI time of the change
-that adds ``linearity`` is in its closing note.
+runs on the machine, over the 60-minute limit. Commit ee3934a, with
+``linearity`` and its fault, five fine offset trials and the noise
+cross-check on request, took 3,141 s alone on the machine (spec group
+2,025 s, faults group 1,024 s): inside the 60-minute limit and over the
+50-minute target.

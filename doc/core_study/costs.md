@@ -161,7 +161,10 @@ clone of main:
   60-minute limit. In the faults group signoff gave each of the four faults
   one core, and the offset row's 160 runs under `input_half_width` took
   1,380 s alone on one of them.
-- The CI time of the change that adds `linearity` and its fault is given
-  in its closing note. For it the fine searches of the offset bench take
-  five trials and the noise bench's trnoise cross-check runs only on
-  request.
+- commit ee3934a, which adds `linearity` and `msb_unit_removed`, takes
+  five fine trials in the offset search and runs the noise bench's trnoise
+  cross-check only on request: exit 0, SIGNOFF OPEN, the five faults
+  caught, in 3,141 s with nothing else on the machine. The own build and
+  tests took 88 s, lock, lvs, drc and pex ended at 105 s, the spec group
+  took 2,025 s and the faults group 1,024 s; `msb_unit_removed` ended at
+  2,352 s and `input_half_width` at 3,141 s.

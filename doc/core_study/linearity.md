@@ -107,16 +107,23 @@ The first run on the extracted core at ss_1v62_m40c converted 128.46 LSB to
 129 where the weights predict 128. The cause was the deck, not the core:
 `rshunt=1e12`, taken from `alternate.sp`, puts a 1e12 ohm shunt on every
 node, and the extraction cuts `top` into 396 pieces, so `top` floated on
-2.5 Gohm and lost 0.92 mV every 10 us at 0.81 V (eight strobes of the
-comparator with the word held moved `top` from 0.80975 V to 0.80233 V; with
-`rshunt=1e15` or none it stayed at 0.80993 V after the first). On the
-schematic `top` is one node, which is why the shunt had passed the check of
-`costs.md`. Both decks now use 1e15 ohm: the carry run gives codes 127 and
-128 as predicted, and `alternate` at tt_1v80_27c converts 2.5 LSB to 2 and
-253.5 LSB to 253, the behavioural loop's codes, where it gave 3 and 254
-with 1e12 ohm (`results.md` section 6).
+2.5 Gohm and lost 0.92 mV every 10 us at 0.81 V. `strobe_hold.sp` shows it:
+with `top` floating near VCM, the word held and eight strobes of the
+comparator, `top` went from 0.80975 V to 0.80233 V with `rshunt=1e12` (the
+same deck with that option, in the run that found it), and from 0.81003 V
+to 0.80993 V at the first strobe and no further with `rshunt=1e15`
+(`signoff sim signoff/outside_ci.toml strobe_hold --corner ss_1v62_m40c`
+on the tree of the commit that adds this text). On the schematic `top` is
+one node, which is why the shunt had passed the check of `costs.md`. Both
+decks now use 1e15 ohm: the carry runs give the predicted codes, and
+`alternate` converts 2.5 LSB to 2 and 253.5 LSB to 253 at every corner, the
+behavioural loop's codes, where it gave 3 and 254 with 1e12 ohm
+(`results.md` sections 6 and 7).
 
-With VIN at the predicted level of transition 128, `top` stands 3.0 mV
-above VCM in the MSB test state at ss_1v62_m40c, on the schematic
-(0.81304 V) and the extracted core (0.81306 V) alike; the first strobe
-pulls it 3 mV down while it evaluates. Neither is studied further here.
+With VIN at the predicted level of transition 128, `top` stands 3.05 mV
+above VCM in the MSB test state at ss_1v62_m40c on the schematic and
+3.53 mV above it on the extracted core (`pedestal.sp`, same command and
+tree as above), about 0.6 LSB at `top`; the first strobe pulls it about
+3 mV down while it evaluates. The codes of this section agree with the
+weights all the same, which suggests that the two largely cancel at the
+decisions; that is not shown, and neither is studied further here.

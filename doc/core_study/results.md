@@ -362,3 +362,22 @@ other corners.
 The per-bit loading on the extracted core is in `bitload.md`: the channel
 and the top route add less than 0.0001 fF per unit to any group's
 capacitance to `top`, against the extracted `cdac` alone.
+
+## 7 The clean-clone CI run of commit ee3934a
+
+The run (3,141 s on two cores, `costs.md`) met every core row on the
+extracted core. `settle.time_us` was 0.0227, 0.0298, 0.0235 and 0.0134 us
+(tt_1v80_27c, ss_1v62_m40c, ss_1v62_125c, ff_1v98_125c), `current.avg_ua`
+0.1628, 0.1477, 0.1558 and 0.1937 uA, `hold.droop_lsb` 0.031, 0.026, 0.087
+and 0.109 LSB, and `noise.noise_lsb` 0.041, 0.031, 0.053 and 0.055 LSB.
+`track` gave no overshoot, 0.018 V of undershoot and 0.0004 LSB of error at
+ss_1v62_m40c, and 0, 0 V and 0.020 LSB at ff_1v98_125c. `alternate`
+converted 2.5 LSB to 2 and 253.5 LSB to 253 after both histories at every
+corner, the behavioural loop's codes, with no shift and an excursion of
+0.0045 V at ss_1v62_m40c and none elsewhere. `linearity` met its row with a
+yield of 1 at both corners (DNL 0.027 to 0.105 LSB, INL 0.022 to 0.071 LSB
+over the 40 samples). The current differs from that of the run of
+936cf41 (0.1585 uA at tt_1v80_27c) by up to 3 % on the same layout and
+deck; Magic's extraction of the layout differs between runs
+(`linearity.md` section 4), which is the likely cause, not a shown one.
+
