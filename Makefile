@@ -9,7 +9,7 @@ TILER   = $(wildcard tcl/becktile/*.tcl)
 LEAVES  = $(wildcard cells/*.mag)
 
 .PHONY: all netlist layout check-layout test signoff pending sizing switch-study acquisition-study \
-	bitload-study mc carry clean
+	bitload-study mc carry fft energy clean
 
 all: netlist layout
 
@@ -111,6 +111,28 @@ carry: all
 	$(PYTHON) doc/core_study/carry_table.py build/carry/spec \
 		"signoff sim of carry at carry=64,128,192, tree $$(git describe --always --dirty)" \
 		> doc/core_study/carry.md
+
+# 64-point coherent FFT at transistor level at every corner, outside CI,
+# with the behavioural short form beside it
+fft: all
+	signoff sim signoff/outside_ci.toml fft --out build/fft
+	signoff sim signoff/sar_core.toml fft_model --out build/fft_model
+	$(PYTHON) doc/core_study/fft_table.py build/fft/spec build/fft_model/spec \
+		"signoff sim of fft (outside_ci.toml) and fft_model, tree $$(git describe --always --dirty)" \
+		> doc/core_study/fft.md
+	$(PYTHON) doc/core_study/plots.py fft build/fft/spec/fft/tt_1v80_27c \
+		"signoff sim of fft, tree $$(git describe --always --dirty)" doc/core_study/fft_spectrum.png
+
+# the whole cycle's energy at 16 codes in both modes at every corner
+ENERGY_CODES = 16
+energy: all
+	signoff sim signoff/sar_core.toml energy --at energy_codes=$(ENERGY_CODES) --out build/energy
+	$(PYTHON) doc/core_study/energy_table.py build/energy/spec \
+		"signoff sim of energy at energy_codes=$(ENERGY_CODES), tree $$(git describe --always --dirty)" \
+		> doc/core_study/energy.md
+	$(PYTHON) doc/core_study/plots.py energy build/energy/spec/energy/tt_1v80_27c_energy_codes_$(ENERGY_CODES).0 \
+		"signoff sim of energy at energy_codes=$(ENERGY_CODES), tree $$(git describe --always --dirty)" \
+		doc/core_study/energy_per_code.png
 
 pending:
 	@echo "signoff/pending:"

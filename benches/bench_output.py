@@ -2,9 +2,11 @@
 # bench_output.py    reader of the name = value files that decks write
 # ---------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -66,3 +68,50 @@ def main(name, read, figures):
     for key, value in result.items():
         print(f"{key} = {value:.6g}")
     return 0
+
+
+def signoff_files():
+    """The header and netlist that signoff gives a command bench
+    ($SIGNOFF_HEADER, $SIGNOFF_NETLIST); a missing one fails."""
+    paths = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name) or not Path(os.environ[name]).is_file():
+            raise BenchError(f"no file in {name}")
+        paths.append(os.environ[name])
+    return paths
+
+
+def run_ngspice(folder, name, deck):
+    """Write DECK to FOLDER/NAME.sp and run it there in batch mode with one
+    thread, its output in NAME.log; a non-zero exit fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if done.returncode:
+        raise BenchError(f"ngspice exited with {done.returncode} in {folder}")
+    return folder
+
+
+def whole(text):
+    """An argparse type: a whole number of at least 1."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number")
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not positive")
+    return value
+
+
+def run_folders(folder):
+    """The run folders under FOLDER that a signoff sim left; none fails."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BenchError(f"no {folder}")
+    found = sorted(run for run in folder.iterdir() if run.is_dir())
+    if not found:
+        raise BenchError(f"no runs in {folder}")
+    return found

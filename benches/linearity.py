@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
-from bench_output import BenchError, read_values  # noqa: E402
+from bench_output import BenchError, read_values, signoff_files  # noqa: E402
 import sar_model  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -117,21 +117,14 @@ def deck(header, netlist, ports, mims):
     return "\n".join(lines) + "\n"
 
 
-def measure(folder, header, netlist, groups):
-    """Capacitance of each group to top: its MiM units as simulated plus
-    the extracted wiring between its nets and top's."""
-    cells = subcircuits(Path(netlist).read_text())
-    if CORE not in cells:
-        raise BenchError(f"no subcircuit {CORE} in {netlist}")
-    found = capacitors(cells)
-    mims = [item for item in found if item[0] == "mim"]
-    if not mims:
-        raise BenchError(f"no {MIM} in {CORE}")
-    path = Path(folder) / "linearity_units.sp"
+def unit_values(folder, header, netlist, cells, mims, name="linearity"):
+    """Capacitance of each MiM unit in MIMS as ngspice evaluates it under
+    HEADER, mismatch included, read by a deck NAME_units.sp in FOLDER."""
+    path = Path(folder) / f"{name}_units.sp"
     path.write_text(deck(header, netlist, cells[CORE][0], [item[1] for item in mims]))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (Path(folder) / "linearity_units.log").write_text(result.stdout + result.stderr)
+    (Path(folder) / f"{name}_units.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise BenchError(f"ngspice exited with {result.returncode} on {path.name}")
     units = {}
@@ -142,14 +135,34 @@ def measure(folder, header, netlist, groups):
                 units[int(match.group(1))] = float(match.group(2))
             except ValueError:
                 raise BenchError(f"unit{match.group(1)} is '{match.group(2)}', not a capacitance")
-    weights = dict.fromkeys(groups, 0.0)
+    values = []
     for index, item in enumerate(mims):
         if index not in units or not math.isfinite(units[index]) or units[index] <= 0:
             raise BenchError(f"no capacitance read for {item[1]}")
-        add(weights, groups, item[2], item[3], units[index])
-    for item in found:
-        if item[0] == "c":
-            add(weights, groups, item[2], item[3], item[4])
+        values.append(units[index])
+    return values
+
+
+def core_capacitors(folder, header, netlist, name="linearity"):
+    """Every capacitor of the core as (net, net, value): the MiM units as
+    simulated and the extracted ones."""
+    cells = subcircuits(Path(netlist).read_text())
+    if CORE not in cells:
+        raise BenchError(f"no subcircuit {CORE} in {netlist}")
+    found = capacitors(cells)
+    mims = [item for item in found if item[0] == "mim"]
+    if not mims:
+        raise BenchError(f"no {MIM} in {CORE}")
+    values = iter(unit_values(folder, header, netlist, cells, mims, name))
+    return [(item[2], item[3], next(values) if item[0] == "mim" else item[4]) for item in found]
+
+
+def measure(folder, header, netlist, groups):
+    """Capacitance of each group to top: its MiM units as simulated plus
+    the extracted wiring between its nets and top's."""
+    weights = dict.fromkeys(groups, 0.0)
+    for first, second, value in core_capacitors(folder, header, netlist):
+        add(weights, groups, first, second, value)
     return weights
 
 
@@ -277,12 +290,9 @@ def main(argv=None):
             path = Path(arguments.weights)
         else:
             folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-                if not os.environ.get(name) or not Path(os.environ[name]).is_file():
-                    raise BenchError(f"no file in {name}")
+            header, netlist = signoff_files()
             path = folder / WEIGHTS_FILE
-            write_weights(path, measure(folder, os.environ["SIGNOFF_HEADER"],
-                                        os.environ["SIGNOFF_NETLIST"], nets))
+            write_weights(path, measure(folder, header, netlist, nets))
         weights = read_weights(path, nets)
         result = figures(weights, nets, limit("dnl_limit_lsb"), limit("inl_limit_lsb"))
     except (BenchError, sar_model.ModelError, OSError) as error:

@@ -105,10 +105,14 @@ review. The S, C and T rows name the study or run that made each figure.
        solves of the linearity weights 50 and 61 (2.6 and 2.2), and one
        offset run of the RC comparator 7.2 in the form now committed
        (4.1 on its schematic in the form of issue 14). What CI runs now,
-       ``linearity`` and its fault included and ``carry``, ``energy`` and
-       ``fft`` left out, comes to about 7,300 CPU-s against the plan's 6,000
-       for everything, so the plan's allocation does not hold: section 2
-       gives each line, its overrun and the form it takes. The CI wall time of each change is measured on a clean
+       ``linearity`` and its fault and the short form of ``energy`` (one
+       code in both modes a corner, about 50 CPU-s a corner) included and
+       ``carry`` and ``fft`` left out, comes to about 7,500 CPU-s against
+       the plan's 6,000 for everything, so the plan's allocation does not
+       hold: section 2 gives each line, its overrun and the form it takes.
+       The full forms run outside CI: ``make carry``, ``make fft`` (64
+       points a corner, 1 h 41 min on eight cores) and ``make energy`` (16
+       codes a corner, about 20 minutes on four). The CI wall time of each change is measured on a clean
        clone pinned to two cores; the run of this change is in section 2.
    * - R6
      - An NMOS-only top-plate reset lets ``top`` reach 2.43 V at
@@ -393,19 +397,38 @@ review. The S, C and T rows name the study or run that made each figure.
        nothing. ``alternate`` alone takes 1,961 CPU-s at its four corners
        (``doc/core_study/costs.md``). A form that gave the register its
        first five decisions was tried and left out, because the skipped
-       strobes changed the code (``costs.md``). ``carry``, ``fft`` and
-       ``energy`` are not written.
+       strobes changed the code (``costs.md``). ``carry`` converts twice a
+       corner from source-set words and runs in ``make carry``. ``energy``
+       converts nothing: sources drive the words of chosen codes with the
+       comparator clock held (about 25 CPU-s a cycle against 136 for a
+       conversion), one code in both modes a corner in CI and 16 codes in
+       ``make energy``. ``fft`` needs whole conversions with their history,
+       64 a corner in eight runs that each start from a full conversion of
+       the sample before them, and does not fit CI at any point count
+       (72 conversions, about 10,000 to 11,000 CPU-s a corner in make fft); it runs in ``make fft``
+       (``doc/core_study/conversion_study.md`` section 1.3).
    * - W4
      - The reset period costs reference energy that the energy model left
        out, about 63.5 C0 VREF^2 a conversion in split mode.
      - serious
      - The model and the bench step through the whole cycle, and the
        acquisition study weighs the reset period against slowed VIN gates.
-     - Partly. The acquisition study measures the reference energy of the
-       reset period on the schematic core: 85.4, 65.1 and 39.9 C0 VREF^2
-       for codes 85, 128 and 170 converted after themselves at
-       ss_1v62_m40c, against 85, 63 and 42 SUB units returned to VREF. The
-       energy model and bench are not written (``becktile:stretch:energy_saving``).
+     - Done; the row it bears on is unmet. The acquisition study measures
+       the reference energy of the reset period on the schematic core: 85.4,
+       65.1 and 39.9 C0 VREF^2 for codes 85, 128 and 170 converted after
+       themselves at ss_1v62_m40c, against 85, 63 and 42 SUB units returned
+       to VREF. ``sizing/energy.py`` steps through the whole cycle (64 and
+       63.5 C0 VREF^2 of reset period, 27.39 % saved on an ideal array,
+       ``tests/test_energy_bench.py``); ``energy`` runs the cycle at
+       transistor level on the extracted core with the acquisition printed
+       apart, beside a charge solve over the extracted capacitances for all
+       256 codes. ``make energy`` (16 codes a corner): 25.88, 26.18, 25.46
+       and 24.22 % saved at tt_1v80_27c, ss_1v62_m40c, ss_1v62_125c and
+       ff_1v98_125c, the solve 25.30 to 25.49 %, split acquisition 3.07 to
+       3.73 pJ of 9.95 to 12.79 pJ a conversion
+       (``doc/core_study/energy.md``, ``conversion_study.md`` section 2).
+       The stretch row's 37 % is out of reach with the reset period and
+       stays in ``signoff/pending`` (``becktile:stretch:energy_saving``).
    * - W5
      - A deck that probes nets not labelled in the top cell voids every run
        under a layout fault.
@@ -498,22 +521,24 @@ measured cost of its form and marked so.
      - in the line above
      - 740 (370 a corner at ss_1v62_m40c)
      - outside CI (``make carry``), the row stays pending
-   * - energy CI form (issue 18)
+   * - energy CI form
      - 4
      - 200
-     - about 300 a code-set run, estimated from one clock-held conversion
-       (73)
-     - not written
-   * - fft CI form (issue 18)
+     - about 50 a corner (two clock-held cycles, the capacitance read and
+       the solve: 49 at tt_1v80_27c), about 200 in all
+     - one code (85) in both modes a corner; ``make energy`` runs 16
+   * - fft CI form
      -
      - 100
-     - about 150 a point; 64 points at a corner near 9,600
-     - none fits; ``make fft`` outside CI
+     - 140 to 155 a conversion with eight runs on the machine; 72
+       conversions a corner, about 10,000 to 11,000
+     - none fits; ``make fft`` outside CI, and the behavioural short form
+       ``fft_model`` (about 4 a corner) runs in CI with its own row
    * - total of what CI runs now
      -
      - 6,000 for everything
-     - about 7,300
-     - with the energy form about 8,500, carry and the FFT form left out
+     - about 7,500
+     - with the energy form and ``fft_model``; carry and the FFT left out
 
 The phases of the clean-clone CI runs of commits 936cf41 and d1ea515 are in
 ``doc/core_study/costs.md``: spec group 2,162 s and 2,465 s on two cores,

@@ -93,8 +93,11 @@ def worst(levels):
     return np.abs(dnl).max(axis=1), np.abs(inl).max(axis=1)
 
 
-def convert(vin, groups, nets):
-    """Codes of inputs VIN (fraction of VREF) by the split-switching loop."""
+def convert(vin, groups, nets, noise=0.0, offset=0.0, seed=1):
+    """Codes of inputs VIN (fraction of VREF) by the split-switching loop.
+    Each decision sees the input plus OFFSET plus, where NOISE is above
+    zero, a fresh Gaussian draw of that size (fractions of VREF, referred
+    to the input, drawn from SEED)."""
     index = split_groups(nets)
     groups = np.asarray(groups, dtype=float)
     total = groups.sum()
@@ -103,11 +106,13 @@ def convert(vin, groups, nets):
         high[index[f"sub{k}"]] = 1
     high[index["subd"]] = 1
     vin = np.atleast_1d(np.asarray(vin, dtype=float))
+    rng = np.random.default_rng(seed) if noise > 0 else None
     codes = np.zeros(vin.shape, dtype=int)
     state = np.tile(high, (vin.size, 1))
     for bit in range(BITS - 1, -1, -1):
         level = state @ groups / total
-        decision = vin > level
+        seen = vin + offset + (noise * rng.standard_normal(vin.size) if rng else 0.0)
+        decision = seen > level
         codes |= decision.astype(int) << bit
         if bit:
             group = bit - 1

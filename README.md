@@ -26,7 +26,14 @@ bottom-plate switch and the top-plate reset in `doc/switch_study`, and
 `doc/core_study/mc.md`, and `make carry` converts either side of the
 transitions into codes 64, 128 and 192 at the two linearity corners
 (`signoff/outside_ci.toml`, whose benches do not fit the CI time) and writes
-`doc/core_study/carry.md`. Both take tens of minutes on eight cores. `make check-layout` runs the own layout checks alone: every coupling of the
+`doc/core_study/carry.md`. `make fft` converts 64 samples of a coherent
+sine at transistor level on the extracted core at every corner (the `fft`
+bench of `signoff/outside_ci.toml`) with the behavioural short form
+`fft_model` beside it, and writes `doc/core_study/fft.md` and
+`doc/core_study/fft_spectrum.png`; it takes over an hour on eight cores.
+`make energy` runs the whole conversion cycle at 16 codes in split and
+conventional mode at every corner and writes `doc/core_study/energy.md` and
+`doc/core_study/energy_per_code.png`. The plots need matplotlib. The others take tens of minutes on eight cores. `make check-layout` runs the own layout checks alone: every coupling of the
 extracted comparator that matters for its offset equal to its mirror image
 within 10 % or 0.2 fF, every MOS gate of the comparator inside a closed guard
 ring of its kind, and every metal4 shape of the array's top plate over the

@@ -53,6 +53,10 @@ on commit 8824e9b (user CPU of the whole command): `settle` 85, `current`
 | the same with `noopiter` and no decision-time run | KLU, reltol 1e-4 | | | 8.0 | |
 | the same with six trials over -100 mV to 100 mV and six in each fine search (the form now) | KLU, reltol 1e-4 | | | 7.2 | |
 | `noise`, the four corners, trnoise cross-check at tt_1v80_27c only (the form now) | KLU, sparse for `.noise` | | | 309 in all | |
+| `energy`, one code in both modes: two clock-held cycles, the capacitance read and the charge solve of 512 cycles (the CI form) | KLU | | | 49 | |
+| one clock-held cycle of `energy.sp` alone (conventional, code 128) | KLU | | | 28 | |
+| `fft`, one piece of nine conversions, eight such runs on eight cores | KLU | | | 1,230 to 1,400 s of wall time (eight runs at a time), 1,600 to 1,970 s beside the four runs of make energy | |
+| `fft_model`, the capacitance read and the behavioural record | | | | about 4 | |
 
 The extracted core costs 10 to 20 times the schematic, and KLU is worth a
 factor of 3 to more than 5 on it. A conversion's comparator strobes take

@@ -381,3 +381,9 @@ over the 40 samples). The current differs from that of the run of
 deck; Magic's extraction of the layout differs between runs
 (`linearity.md` section 4), which is the likely cause, not a shown one.
 
+
+## 8 The FFT and the whole cycle's energy
+
+The coherent FFT (`fft`, `make fft`) and the reference energy of the whole
+cycle (`energy`, in CI with one code and in `make energy` with 16) are in
+`conversion_study.md`, with their tables in `fft.md` and `energy.md`.
