@@ -548,4 +548,7 @@ runs on the machine, over the 60-minute limit. Commit ee3934a, with
 ``linearity`` and its fault, five fine offset trials and the noise
 cross-check on request, took 3,141 s alone on the machine (spec group
 2,025 s, faults group 1,024 s): inside the 60-minute limit and over the
-50-minute target.
+50-minute target. Commit 0b8edf5, which adds the short form of ``energy``
+and ``fft_model``, took 3,026 s the same way (spec group 1,968 s, faults
+group 973 s; ``energy`` 41 to 47 s a corner): inside the 60-minute limit
+and a little over the 50-minute target.

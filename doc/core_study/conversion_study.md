@@ -160,6 +160,11 @@ bench's ratio to the solve at code 85. `make energy` runs 16 codes spread
 evenly (8, 24, ..., 248) in both modes at every corner, 32 cycles a corner,
 in about 20 minutes on four cores (with an FFT run sharing the machine).
 
+The clean-clone CI run of commit 0b8edf5 printed `split_saving_pct` of
+26.29, 26.46, 25.57 and 24.59 % (tt_1v80_27c, ss_1v62_m40c, ss_1v62_125c,
+ff_1v98_125c) from the CI form, split / conventional 11.19 / 15.18,
+10.05 / 13.67, 10.18 / 13.68 and 12.70 / 16.85 pJ, in 41 to 47 s a corner.
+
 ### 2.3 Results
 
 From `energy.md` (make energy, 16 codes):

@@ -172,3 +172,8 @@ clone of main:
   tests took 88 s, lock, lvs, drc and pex ended at 105 s, the spec group
   took 2,025 s and the faults group 1,024 s; `msb_unit_removed` ended at
   2,352 s and `input_half_width` at 3,141 s.
+- commit 0b8edf5, which adds `energy` (one code in both modes a corner)
+  and `fft_model`, the same way: exit 0, SIGNOFF OPEN (open: the carry row
+  only), the five faults caught, in 3,026 s. The spec group took 1,968 s
+  and the faults group 973 s; `energy` took 41 to 47 s a corner and
+  `fft_model` 2 to 3 s (the times of their run folders).
