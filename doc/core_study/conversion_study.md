@@ -57,8 +57,8 @@ white, so an ENOB from this record is known to about a tenth of a bit.
 ### 1.3 Cost and the CI form
 
 One conversion of the extracted core with KLU costs 136 CPU-s at
-tt_1v80_27c and 183 CPU-s at ss_1v62_m40c with nothing else running
-(`costs.md`). In make fft, with eight single-thread runs on the eight
+tt_1v80_27c and 183 CPU-s at ss_1v62_m40c (`costs.md`, measured with
+other runs on the machine, good to about 20 %). In make fft, with eight single-thread runs on the eight
 cores, a piece of nine conversions took 1,230 to 1,400 s of wall time (140
 to 155 s a conversion); in the first round, with the four runs of make
 energy on the machine as well, 1,600 to 1,970 s. A record of 64 points
@@ -150,7 +150,8 @@ transistor-level energies, `split_saving_model_pct` the solve's over all
 
 One cycle on the extracted core with the clock held costs about 25 CPU-s
 at tt_1v80_27c (two cycles, the capacitance read and the solve of 512
-cycles took 49 CPU-s in one run), against 136 CPU-s for a conversion with
+cycles took 49 CPU-s in one run, with the FFT runs on the machine), against 136
+CPU-s for a conversion with
 strobes. The allocation's energy line (200 CPU-s for the four corners)
 carries about eight cycles, so CI runs one code in both modes at each
 corner. Codes from 128 up save nothing (both modes switch alike once the
