@@ -105,11 +105,12 @@ mc: all
 		"signoff sim of linearity and comparator, $(MC_SAMPLES) samples, tree $$(git describe --always --dirty)" \
 		> doc/core_study/mc.md
 
-# conversions about the carries into codes 64, 128 and 192, outside CI
+# conversions about the carries into codes 64, 128 and 192 with the
+# small-signal weights beside the read, outside CI
 carry: all
-	signoff sim signoff/outside_ci.toml carry --at carry=64,128,192 --out build/carry
+	signoff sim signoff/outside_ci.toml carry_check --at carry=64,128,192 --out build/carry
 	$(PYTHON) doc/core_study/carry_table.py build/carry/spec \
-		"signoff sim of carry at carry=64,128,192, tree $$(git describe --always --dirty)" \
+		"signoff sim of carry_check at carry=64,128,192, tree $$(git describe --always --dirty)" \
 		> doc/core_study/carry.md
 
 # 64-point coherent FFT at transistor level at every corner, outside CI,

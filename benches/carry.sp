@@ -1,13 +1,12 @@
-carry: conversions either side of a major carry predicted from the measured weights
+carry: conversions either side of a major carry predicted from the read weights
 * ---------------------------------------------------------------------------
 * carry.sp    transistor-level codes about a major carry
 * ---------------------------------------------------------------------------
-* The weights are measured first, with top held at VCM: SAMPLE_TOP high,
-* each of the 15 switched groups raised alone, and |v(top)| for a 1 V
-* signal on VREF. The control script predicts from them the level of the
-* transition into code n (n = 128, or 64 and 192 in make carry) and the
-* register converts that level less and plus 0.5 LSB. The main dummy is
-* never raised, so its weight is taken as the sub dummy's.
+* benches/carry.py predicts the level of the transition into code n
+* (n = 128, or 64 and 192 in make carry) from the group capacitances that
+* the linearity bench reads from the same extracted netlist, writes it and
+* n into the parameter line below, and runs this deck. The register
+* converts that level less and plus 0.5 LSB.
 *
 * Each conversion starts from the last word of the code on the far side of
 * the carry, held by sources until 3 us with top held at VCM until 2 us; at
@@ -17,16 +16,15 @@ carry: conversions either side of a major carry predicted from the measured weig
 
 .include $ROOT/benches/sar_logic.spice
 
-.param carry=128 thand=3u
+.param carry=128 level=0.81 thand=3u
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vref VREF 0 dc {vdd} ac 1
+Vref VREF 0 {vdd}
 Vcm VCM 0 {vdd/2}
 Vin VIN 0 {vdd/2}
 Vcarry CARRY 0 {carry}
-Vis64 IS64 0 {carry == 64 ? 1 : 0}
-Vis192 IS192 0 {carry == 192 ? 1 : 0}
+Vlevel LEVEL 0 {level}
 Vrclk RCLK 0 pulse(0 {vdd} {thand} 10n 10n 5u 10u)
 Vrst RST 0 pwl(0 {vdd} {thand + 2u} {vdd} {thand + 2.01u} 0)
 Vsplit SPLIT 0 {vdd}
@@ -81,40 +79,18 @@ Xdut VDD VSS VREF VCM VIN SAMPLE_TOP SAMPLE MAIN6 MAIN5 MAIN4 MAIN3 MAIN2 MAIN1 
 .option klu rshunt=1e15
 
 .control
-* an analysis starts a new plot, so figures that outlive one are kept as
-* variables
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 set supply = "$&supply"
-let n = v(carry)
+let n = @vcarry[dc]
 set n = "$&n"
-let flag = v(is64)
-set is64 = "$&flag"
-let flag = v(is192)
-set is192 = "$&flag"
-echo "vdd = $supply" > carry.txt
-echo "carry = $n" >> carry.txt
-
-* weights
-foreach group main6 main5 main4 main3 main2 main1 main0 sub6 sub5 sub4 sub3 sub2 sub1 sub0 subd
-  alter vpre_$group dc = $supply
-  ac lin 1 1k 1k
-  let weight = mag(v(xdut.top))
-  set w_$group = "$&weight"
-  echo "w_$group = $&weight" >> carry.txt
-  alter vpre_$group dc = 0
-end
-
-* transition into code n, the main dummy weighed as the sub dummy
-let total = $w_main6 + $w_main5 + $w_main4 + $w_main3 + $w_main2 + $w_main1 + $w_main0 + $w_sub6 + $w_sub5 + $w_sub4 + $w_sub3 + $w_sub2 + $w_sub1 + $w_sub0 + $w_subd + $w_subd
-let tested = (1 - $is64) * $w_sub6 + $w_sub5 + $w_sub4 + $w_sub3 + $w_sub2 + $w_sub1 + $w_sub0 + $w_subd + $is192 * $w_main6
-let level = tested / total * $supply
+let level = @vlevel[dc]
 set level = "$&level"
 let lsb = $supply / 256
 set lsb = "$&lsb"
+echo "vdd = $supply" > carry.txt
+echo "carry = $n" >> carry.txt
 echo "level = $level" >> carry.txt
 
-* conversions
 foreach case 1 2
   if $case = 1
     let vin_level = $level - 0.5 * $lsb

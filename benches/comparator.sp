@@ -1,37 +1,45 @@
-comparator: input offset by a binary search while strobing
+comparator: input offset by an interpolating search while strobing
 * ---------------------------------------------------------------------------
 * comparator.sp    offset, decision time, charge and decision memory
 * ---------------------------------------------------------------------------
 * The clock runs with a 35 ns period, far faster than in the converter,
-* which only shortens the runs. A trial reads its decision from the latch
-* nodes 7 ns after the clock rises: left below right is a high decision.
-* At ss_1v62_m40c the latch nodes of a trial 0.03 mV from the flip point
-* stand 4 mV apart by then and only grow apart later. The SR latch would
-* keep the previous answer for a trial that has not resolved, which looks
-* like memory, so it is not read.
+* which only shortens the runs. A trial strobes once from the precharged
+* state, with the SR latch holding a high or a low decision set at the
+* operating point, as the converter's comparator stands after a decision
+* and the 5 us of precharge that follow it. The trial's decision is read
+* from the latch nodes 7 ns after the clock rises: left below right is a
+* high decision. The SR latch would keep the previous answer for a trial
+* that has not resolved, which looks like memory, so it is not read.
 *
-* A coarse search strobes six times from the precharged state over
-* -100 mV to 100 mV and finds the flip point to 3.1 mV, so that the fault
-* of a half-width input device (46 mV to 72 mV) is measured too. Two fine
-* searches then strobe five times each from the
-* precharged state with the SR latch holding a high or a low decision, set
-* at the operating point, as the converter's comparator stands after a
-* decision and the 5 us of precharge that follow it. They bracket the flip
-* point to 0.2 mV, and the latch margins of the last trials either side
-* place it inside the bracket. The CI time set these counts (seven trials
-* over -200 mV to 200 mV and seven in each fine search at first, then six):
-* against six fine trials, five moved the offsets of seven samples of the
-* clean-clone CI run of commit d1ea515 by at most 0.05 mV and their memory
-* by at most 0.0008 mV (doc/core_study/costs.md). The offset is the mean of the fine flip points and the
-* memory the magnitude of their difference. A memory of up to 1.6 mV keeps
-* both flip points inside the fine windows; more may leave one outside, and
-* then no offset is printed. With timing=1 (`signoff sim
+* Each search after a decision ends at a bracket of 0.2 mV, as the
+* bisection before it did, and its flip point is interpolated inside that
+* bracket. Each trial's margin (right less left) is kept on a 0.2 ns grid.
+* The next input is interpolated linearly between the two trials that
+* bracket the flip point: on their 7 ns margins where both are below half
+* the supply, else at the latest earlier grid time where both are below
+* half the supply and of opposite sign, else on the 7 ns margins all the
+* same, which for resolved latch nodes gives about the middle of the
+* bracket. It is set past that estimate by 1/64 of the bracket (at least
+* 0.04 mV) on the side of the farther end, so that it replaces that end,
+* and the share grows fourfold each time it does not. The search after a
+* high decision starts at zero and steps out by 8 mV, 32 mV and 128 mV, up
+* to the edge of the -200 mV to 200 mV window, until it brackets the flip
+* point; the search after a low decision starts from the first one's
+* bracket and steps out by 1 mV, 4 mV and so on, because the two flip
+* points lie a memory apart. A search that brackets nothing within the
+* window, or takes more than 16 trials, prints no offset.
+*
+* On 40 samples of the extracted comparator, 10 at each corner, the
+* bisection took 16 transients a run and this search 6 to 9, and the
+* offsets moved by at most 0.08 mV (doc/core_study/costs.md).
+*
+* The offset is the mean of the two flip points and the memory the
+* magnitude of their difference. With timing=1 (`signoff sim
 * signoff/sar_core.toml comparator --at timing=1`) the decision time and
 * charge come from a decision 1 mV above the offset made after a low
 * decision forced 30 mV below it, with a 20 ns precharge between them.
-* No row reads them, and the extracted core's current bench now holds the
-* comparator's charge, so the CI form (timing=0) leaves that run out: it
-* was 15 % of an offset run (doc/core_study/costs.md).
+* No row reads them, and the extracted core's current bench holds the
+* comparator's charge, so the CI form (timing=0) leaves that run out.
 
 .param vd=0 vh=0.4 history=0 timing=0
 Vdd VDD 0 {vdd}
@@ -60,100 +68,209 @@ Sforceb outb forcedb release 0 force
 * KLU solves the large RC netlist three to four times faster.
 * noopiter: every trial's operating point fails the first Newton attempt
 * at the precharged latch and falls back to gmin stepping; going there at
-* once halved the operating points' cost, and one run at tt_1v80_27c took
-* 9.6 against 11.8 CPU-s with the same offset_mv (0.176863), memory_mv
-* (0.001286) and decision_ns (7.34761) (doc/core_study/costs.md).
+* once halved the operating points' cost (doc/core_study/costs.md).
 .option klu reltol=1e-4 noopiter
 
 .control
-* values that must outlive each analysis's plot are kept in variables
-* coarse search, one strobe from the precharged state
+* Values that must outlive an analysis's plot are kept in variables, and
+* each trial's margin stays in the plot that linearize makes, named in
+* lo_plot or hi_plot. The trials change the sources with alter, so the
+* circuit is not reloaded between them.
+let half = @vinn[dc]
+set half = "$&half"
+let supply = 2 * $half
+set supply = "$&supply"
+let timing_run = @vtiming[dc]
+set timing_run = "$&timing_run"
+set window = 0.2
+set resolution = 0.0002
+set aim = 0.00004
+set saturation = $half
+set most = 16
 set bracketed = 1
-set lo = -0.1
-set hi = 0.1
-repeat 6
-  let mid = ($lo + $hi) / 2
-  alterparam vh = $&mid
-  alterparam vd = $&mid
-  reset
-  tran 0.2n 9n 0 1n
-  let margin = v(xdut.right) - v(xdut.left)
-  meas tran decided find margin at=8.5n
-  if decided > 0
-    set hi = "$&mid"
-  else
-    set lo = "$&mid"
-  end
-end
-let coarse = ($lo + $hi) / 2
-if abs(coarse) > 0.095
-  set bracketed = 0
-end
-set coarse = "$&coarse"
+alter vrelease pwl = [ 0 1 0.4n 1 0.5n 0 ]
 
-* fine searches, after a high and after a low decision, each over 6.4 mV
-* about the coarse flip point
 foreach side 1 -1
-  alterparam history = $side
-  let edge = $coarse - 0.0032
-  set lo = "$&edge"
-  let edge = $coarse + 0.0032
-  set hi = "$&edge"
-  set tested_lo = 0
-  set tested_hi = 0
-  repeat 5
-    let mid = ($lo + $hi) / 2
-    alterparam vh = $&mid
-    alterparam vd = $&mid
-    reset
+  if $side > 0
+    alter vforce dc = $supply
+    alter vforceb dc = 0
+    set step = 0.008
+  else
+    alter vforce dc = 0
+    alter vforceb dc = $supply
+    set step = 0.001
+  end
+  set share = 0.015625
+  set target = 0
+  set known_lo = 0
+  set known_hi = 0
+  set lo = 0
+  set hi = 0
+  set count = 0
+  set searching = 1
+  while $searching > 0
+
+    * next input: the seeds, a step out, or an interpolation
+    set fail = 0
+    set seeded = 0
+    if $count = 0
+      set seeded = 1
+      if $side > 0
+        set trial = 0
+      else
+        set trial = "$first_lo"
+      end
+    end
+    if $count = 1
+      if $side < 0
+        set seeded = 1
+        set trial = "$first_hi"
+      end
+    end
+    if $seeded = 0
+      if $known_lo = 0
+        let next = $hi - $step
+        if next < -$window
+          let next = -$window
+        end
+        if $hi <= -$window
+          set fail = 1
+        end
+        set trial = "$&next"
+        let step = 4 * $step
+        set step = "$&step"
+      else
+        if $known_hi = 0
+          let next = $lo + $step
+          if next > $window
+            let next = $window
+          end
+          if $lo >= $window
+            set fail = 1
+          end
+          set trial = "$&next"
+          let step = 4 * $step
+          set step = "$&step"
+        else
+
+          * The 8.5 ns margins decide, so they are used where both are
+          * below saturation, else those of the latest grid time before
+          * 8.5 ns where both are. Where there is none, the 8.5 ns margins
+          * are used all the same, which for resolved latch nodes gives
+          * about the middle of the bracket.
+          let estimate = $lo - ($hi - $lo) * $decided_lo / ($decided_hi - $decided_lo)
+          if abs($decided_lo) >= $saturation or abs($decided_hi) >= $saturation
+            let lower = {$lo_plot}.margin
+            let upper = {$hi_plot}.margin
+            let usable = (abs(lower) lt $saturation) * (abs(upper) lt $saturation) * (lower lt 0) * (upper gt 0) * ({$lo_plot}.time lt 8.45n)
+            if vecmax(usable) > 0
+              let latest = vecmax(usable * vector(length(lower)))
+              set latest = "$&latest"
+              let estimate = $lo - ($hi - $lo) * lower[$latest] / (upper[$latest] - lower[$latest])
+            end
+          end
+          let width = $hi - $lo
+          if width <= $resolution * 1.0001
+            set flip = "$&estimate"
+            set searching = 0
+          end
+
+          * past the estimate by a share of the bracket, so as to replace
+          * its farther end; the share grows fourfold each time that end
+          * stays
+          let past = $share * width
+          if past < $aim
+            let past = $aim
+          end
+          if $hi - estimate > estimate - $lo
+            let next = estimate + past
+            set target = 1
+          else
+            let next = estimate - past
+            set target = -1
+          end
+          if next <= $lo or next >= $hi
+            let next = ($lo + $hi) / 2
+          end
+          set trial = "$&next"
+        end
+      end
+    end
+    if $fail > 0
+      set bracketed = 0
+      break
+    end
+    if $searching = 0
+      break
+    end
+    if $count >= $most
+      set bracketed = 0
+      break
+    end
+
+    * one strobe from the precharged state
+    let level = $half + $trial
+    set level = "$&level"
+    alter vinp pwl = [ 0 $level 25n $level 26n $level ]
     tran 0.2n 9n 0 1n
     let margin = v(xdut.right) - v(xdut.left)
     meas tran decided find margin at=8.5n
-    if decided > 0
-      set hi = "$&mid"
-      set margin_hi = "$&decided"
-      set tested_hi = 1
+    set decided = "$&decided"
+    linearize margin
+    if $target * $decided > 0
+      set share = 0.015625
+    end
+    if $target * $decided < 0
+      let share = 4 * $share
+      set share = "$&share"
+    end
+    set target = 0
+    if $decided > 0
+      if $known_hi = 0 or $trial < $hi
+        set hi = "$trial"
+        set hi_plot = "$curplot"
+        set decided_hi = "$decided"
+        set known_hi = 1
+      end
     else
-      set lo = "$&mid"
-      set margin_lo = "$&decided"
-      set tested_lo = 1
+      if $known_lo = 0 or $trial > $lo
+        set lo = "$trial"
+        set lo_plot = "$curplot"
+        set decided_lo = "$decided"
+        set known_lo = 1
+      end
     end
+    let count = $count + 1
+    set count = "$&count"
   end
-
-  * The latch nodes still part in proportion to the input 7 ns after the
-  * clock rises at the slow corners, so the flip point is interpolated
-  * between the last trials on either side. Where they have already
-  * resolved, this gives the middle of the 0.1 mV bracket.
-  let flip = ($lo + $hi) / 2
-  if $tested_lo = 1
-    if $tested_hi = 1
-      let flip = $lo + ($hi - $lo) * $margin_lo / ($margin_lo - $margin_hi)
-    end
-  end
-  if abs(flip - $coarse) > 0.0030
-    set bracketed = 0
+  if $bracketed = 0
+    break
   end
   if $side > 0
-    set flip_high = "$&flip"
+    set flip_high = "$flip"
+    set first_lo = "$lo"
+    set first_hi = "$hi"
+    set trials_high = "$count"
   else
-    set flip_low = "$&flip"
+    set flip_low = "$flip"
+    set trials_low = "$count"
   end
 end
-let offset_mv = 1000 * ($flip_high + $flip_low) / 2
-let memory_mv = 1000 * abs($flip_high - $flip_low)
-set offset = "$&offset_mv"
-set memory = "$&memory_mv"
 
 if $bracketed = 1
-  echo "offset_mv = $offset"
-  echo "memory_mv = $memory"
+  let offset_mv = 1000 * ($flip_high + $flip_low) / 2
+  let memory_mv = 1000 * abs($flip_high - $flip_low)
+  set offset = "$&offset_mv"
+  echo "offset_mv = $&offset_mv"
+  echo "memory_mv = $&memory_mv"
+  echo "trials_high = $trials_high"
+  echo "trials_low = $trials_low"
 else
-  echo "search bracketed nothing: the flip point lies outside -100 mV to 100 mV, or a fine search left its window"
+  echo "search bracketed nothing: the flip point lies outside -200 mV to 200 mV, or a search took more than $most trials"
 end
 
 * one decision 1 mV above the offset, after a low decision
-let timing_run = v(timing_flag)[0]
-if timing_run gt 0
+if $timing_run > 0
   alterparam history = 0
   let trial = $offset / 1000 + 1m
   let before = $offset / 1000 - 0.03

@@ -16,15 +16,14 @@ from bench_output import BenchError  # noqa: E402
 
 NETS, COUNTS = sar_model.read_weights()
 VDD = 1.62
+UNITS = dict(zip(NETS, (count * 1e-14 for count in COUNTS)))
 
 
-def record(codes=(127, 128), carry_code=128, weights=None, level_lsb=128.0):
-    """A carry.txt: unit weights (or WEIGHTS), inputs half an LSB either
-    side of LEVEL_LSB and the code bits of CODES."""
-    weights = weights or dict(zip(NETS, map(float, COUNTS)))
+def record(codes=(127, 128), carry_code=128, level_lsb=128.0):
+    """A carry.txt: inputs half an LSB either side of LEVEL_LSB and the
+    code bits of CODES."""
     lsb = VDD / 256
     lines = [f"vdd = {VDD}", f"carry = {carry_code}", f"level = {level_lsb * lsb}"]
-    lines += [f"w_{net} = {weights[net] * 1e-6}" for net in NETS if net != "maind"]
     for case, code in zip(carry.CASES, codes):
         lines.append(f"vin_{case} = {(level_lsb + (case - 1.5)) * lsb}")
         lines += [f"max_{case} = 1.2", f"min_{case} = 0.4"]
@@ -32,17 +31,55 @@ def record(codes=(127, 128), carry_code=128, weights=None, level_lsb=128.0):
     return "\n".join(lines) + "\n"
 
 
-def run(tmp_path, text):
+def run(tmp_path, text, weights=None):
     path = tmp_path / "carry.txt"
     path.write_text(text)
-    return carry.figures(carry.read(path))
+    return carry.figures(carry.read(path), weights or UNITS, NETS)
 
+
+# ------------------------------------------------------------ prediction ---
+
+def test_ideal_array_puts_each_carry_on_its_code():
+    for code in carry.CARRIES:
+        assert carry.level(UNITS, NETS, code) * 256 == pytest.approx(code, abs=1e-9)
+
+
+def test_sub6_short_by_a_unit_moves_the_128_level_by_hand():
+    # SUB[6] of 63 units: the MSB test holds SUB and SUBD high, 128 of 255
+    # units less the missing one, so the transition into 128 lies at
+    # 127/255 of VREF, 127.498 LSB
+    weights = dict(UNITS, sub6=63e-14)
+    assert carry.level(weights, NETS, 128) * 256 == pytest.approx(127 / 255 * 256, abs=1e-9)
+    assert 127 / 255 * 256 == pytest.approx(127.498, abs=1e-3)
+
+
+def test_main_dummy_enters_the_prediction():
+    # the main dummy, tied low, only loads top: doubled, 257 units in all
+    weights = dict(UNITS, maind=2e-14)
+    assert carry.level(weights, NETS, 128) * 256 == pytest.approx(128 / 257 * 256, abs=1e-9)
+
+
+def test_unknown_carry_fails():
+    with pytest.raises(BenchError):
+        carry.level(UNITS, NETS, 100)
+
+
+def test_small_signal_weights_weigh_the_main_dummy_as_the_sub_dummy():
+    values = {f"w_{net}": UNITS[net] * 1e8 for net in NETS if net != "maind"}
+    values["w_subd"] = 1.3e-6
+    weights = carry.small_signal_weights(values, NETS)
+    assert weights["maind"] == weights["subd"] == 1.3e-6
+    assert weights["main6"] == values["w_main6"]
+
+
+# ---------------------------------------------------------------- figures ---
 
 def test_codes_that_the_weights_predict_give_no_error(tmp_path):
     result = run(tmp_path, record())
     assert result["carry_error_lsb"] == 0
     assert (result["predicted_1"], result["predicted_2"]) == (127, 128)
     assert result["predicted_pair"] == 1
+    assert result["level_lsb"] == pytest.approx(128.0)
 
 
 @pytest.mark.parametrize("codes", [(126, 128), (127, 129)])
@@ -55,16 +92,15 @@ def test_greater_of_two_unequal_errors_in_both_orders(tmp_path):
     assert run(tmp_path, record(codes=(126, 130)))["carry_error_lsb"] == 2
 
 
-def test_sub6_short_moves_the_prediction(tmp_path):
-    # SUB[6] of 63 units: transition 128 lies at 127/255 of VREF, 127.5
-    # LSB of VREF/256, and code 127 has no width, so the input half an LSB
-    # below it converts to 126
-    weights = dict(zip(NETS, map(float, COUNTS)), sub6=63.0)
-    level = 127 / 255 * 256
-    assert level == pytest.approx(127.498, abs=1e-3)
-    result = run(tmp_path, record(codes=(126, 128), weights=weights, level_lsb=level))
+def test_sub6_short_moves_the_predicted_codes(tmp_path):
+    # code 127 has no width, so the input half an LSB below the level
+    # converts to 126
+    weights = dict(UNITS, sub6=63e-14)
+    level = carry.level(weights, NETS, 128) * 256
+    result = run(tmp_path, record(codes=(126, 128), level_lsb=level), weights)
     assert result["carry_error_lsb"] == 0
     assert result["predicted_1"] == 126
+    assert result["predicted_pair"] == 0
 
 
 @pytest.mark.parametrize("carry_code, pair", [(64, (63, 64)), (192, (191, 192))])
@@ -74,7 +110,7 @@ def test_other_carries(tmp_path, carry_code, pair):
     assert result["predicted_pair"] == 1
 
 
-def test_unknown_carry_fails(tmp_path):
+def test_unknown_carry_in_the_record_fails(tmp_path):
     with pytest.raises(BenchError):
         run(tmp_path, record(carry_code=100))
 
@@ -84,15 +120,15 @@ def test_missing_record_fails(tmp_path):
         carry.read(tmp_path / "carry.txt")
 
 
-def test_missing_weight_fails(tmp_path):
-    text = "".join(line + "\n" for line in record().splitlines() if not line.startswith("w_sub3"))
+def test_missing_input_fails(tmp_path):
+    text = "".join(line + "\n" for line in record().splitlines() if not line.startswith("vin_2"))
     with pytest.raises(BenchError):
         run(tmp_path, text)
 
 
-@pytest.mark.parametrize("bad", ["w_main6 = nan", "w_main6 = 1e-5x", "w_main6 = -1e-5"])
-def test_garbled_weight_fails(tmp_path, bad):
-    lines = [bad if line.startswith("w_main6") else line for line in record().splitlines()]
+@pytest.mark.parametrize("bad", ["level = nan", "level = 0.8x", "level = -0.8"])
+def test_garbled_level_fails(tmp_path, bad):
+    lines = [bad if line.startswith("level") else line for line in record().splitlines()]
     with pytest.raises(BenchError):
         run(tmp_path, "\n".join(lines) + "\n")
 
@@ -102,3 +138,72 @@ def test_undecided_bit_fails(tmp_path):
     assert "bit_13 = 0.8" in text
     with pytest.raises(BenchError):
         run(tmp_path, text)
+
+
+# ------------------------------------------------------------------- deck ---
+
+def test_deck_takes_the_carry_and_level():
+    text = carry.conversion_deck("header.spice", "cells.spice", 192, 1.2146)
+    assert ".param carry=192 level=1.214600000e+00 thand=3u" in text.splitlines()
+    assert ".include header.spice" in text and ".include cells.spice" in text
+    assert "$ROOT" not in text
+
+
+def test_deck_without_its_parameter_line_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "carry.sp"
+    deck.write_text(carry.DECK.read_text().replace(".param carry=128 level=0.81 thand=3u", ".param carry=128"))
+    monkeypatch.setattr(carry, "DECK", deck)
+    with pytest.raises(BenchError):
+        carry.conversion_deck("header.spice", "cells.spice", 128, 0.81)
+
+
+@pytest.mark.parametrize("text, expected", [(None, 128), ("64", 64), ("192.0", 192)])
+def test_carry_parameter(monkeypatch, text, expected):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_CARRY", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CARRY", text)
+    assert carry.carry_code() == expected
+
+
+@pytest.mark.parametrize("text", ["100", "128x", "nan"])
+def test_bad_carry_parameter_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CARRY", text)
+    with pytest.raises(BenchError):
+        carry.carry_code()
+
+
+# ------------------------------------------------------------ cross-check ---
+
+def small_signal_log(monkeypatch, tmp_path, text):
+    """carry.small_signal with ngspice replaced by a log of TEXT."""
+    def fake_run(folder, name, deck):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text(text)
+        return folder
+    monkeypatch.setattr(carry, "run_ngspice", fake_run)
+    return carry.small_signal(tmp_path, "header.spice", "cells.spice", NETS)
+
+
+def printed(values):
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+def test_small_signal_log_gives_the_weights(monkeypatch, tmp_path):
+    values = {f"w_{net}": UNITS[net] * 1e8 for net in NETS if net != "maind"}
+    weights = small_signal_log(monkeypatch, tmp_path, "Note: a line ngspice prints\n" + printed(values))
+    assert carry.level(weights, NETS, 128) * 256 == pytest.approx(128.0, abs=1e-9)
+
+
+def test_small_signal_log_without_a_group_fails(monkeypatch, tmp_path):
+    values = {f"w_{net}": UNITS[net] * 1e8 for net in NETS if net not in ("maind", "sub3")}
+    with pytest.raises(BenchError):
+        small_signal_log(monkeypatch, tmp_path, printed(values))
+
+
+@pytest.mark.parametrize("bad", ["1e-6x", "-1e-6", "0"])
+def test_small_signal_log_with_a_bad_weight_fails(monkeypatch, tmp_path, bad):
+    values = {f"w_{net}": UNITS[net] * 1e8 for net in NETS if net != "maind"}
+    values["w_main2"] = bad
+    with pytest.raises(BenchError):
+        small_signal_log(monkeypatch, tmp_path, printed(values))

@@ -38,10 +38,13 @@ Cmem mem 0 1p
 """
 
 
-def run_deck(tmp_path, vos=None, stuck=False, hys=0.0, gain=1e5, timing=0):
+def run_deck(tmp_path, vos=None, stuck=False, hys=0.0, gain=1e5, timing=0, most=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     lines = DECK.read_text().splitlines()
+    if most is not None:
+        assert lines.count("set most = 16") == 1
+        lines = [f"set most = {most}" if line == "set most = 16" else line for line in lines]
     stand_in = STAND_IN
     if stuck:
         stand_in = stand_in.replace("Bout driven 0 V = ", "Bout driven 0 V = 0 * ")
@@ -52,6 +55,7 @@ def run_deck(tmp_path, vos=None, stuck=False, hys=0.0, gain=1e5, timing=0):
         text = text.replace("history=0 timing=0", "history=0 timing=1")
     text = text.replace("Xdut inp inn clk out outb VDD VSS comparator",
                         f"Xdut inp inn clk out outb VDD VSS comparator vos={vos or 0} hys={hys} gain={gain}")
+    tmp_path.mkdir(parents=True, exist_ok=True)
     path = tmp_path / "bench.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
@@ -64,7 +68,7 @@ def figure(output, name):
     return float(match.group(1)) if match else None
 
 
-@pytest.mark.parametrize("vos", [0.005, -0.0123, 0.0734, -0.0901])
+@pytest.mark.parametrize("vos", [0.005, -0.0123, 0.0734, -0.0901, 0.1995, -0.1995])
 def test_search_finds_a_known_offset(tmp_path, vos):
     output = run_deck(tmp_path, vos)
     assert figure(output, "offset_mv") == pytest.approx(vos * 1000, abs=0.1), output
@@ -84,7 +88,7 @@ def test_ci_form_leaves_the_timing_run_out(tmp_path):
     assert figure(output, "decision_ns") is None and figure(output, "charge_fc") is None
 
 
-@pytest.mark.parametrize("vos", [0.21, -0.21, 0.099, -0.099])
+@pytest.mark.parametrize("vos", [0.21, -0.21, 0.2003, -0.2003])
 def test_search_that_brackets_nothing_prints_no_offset(tmp_path, vos):
     output = run_deck(tmp_path, vos)
     assert figure(output, "offset_mv") is None
@@ -97,10 +101,12 @@ def test_comparator_that_never_decides_gives_no_figures(tmp_path):
     assert figure(output, "decision_ns") is None
 
 
-@pytest.mark.parametrize("hys", [0.0008, 0.0015])
+@pytest.mark.parametrize("hys", [0.0008, 0.0015, -0.0011])
 def test_memory_is_the_distance_between_flip_points(tmp_path, hys):
+    # a negative HYS puts the flip point after a high decision above the
+    # one after a low decision
     output = run_deck(tmp_path, 0.0037, hys=hys, gain=2000)
-    assert figure(output, "memory_mv") == pytest.approx(hys * 1000, abs=0.01), output
+    assert figure(output, "memory_mv") == pytest.approx(abs(hys) * 1000, abs=0.01), output
     assert figure(output, "offset_mv") == pytest.approx(3.7, abs=0.01)
 
 
@@ -113,8 +119,26 @@ def test_saturated_latch_nodes_give_the_middle_of_the_bracket(tmp_path, hys):
     assert figure(output, "offset_mv") == pytest.approx(3.7, abs=0.1)
 
 
-def test_memory_beyond_the_fine_window_prints_no_offset(tmp_path):
+def test_memory_of_several_millivolts_is_measured(tmp_path):
+    # the search after a low decision steps out of the first bracket
     output = run_deck(tmp_path, 0.0037, hys=0.012)
+    assert figure(output, "memory_mv") == pytest.approx(12.0, abs=0.2001), output
+    assert figure(output, "offset_mv") == pytest.approx(3.7, abs=0.1)
+
+
+def test_second_flip_point_beyond_the_window_prints_no_offset(tmp_path):
+    # flip points at 189 mV and 201 mV
+    output = run_deck(tmp_path, 0.195, hys=0.012)
     assert figure(output, "offset_mv") is None
     assert figure(output, "memory_mv") is None
+    assert "search bracketed nothing" in output
+
+
+def test_trials_past_the_limit_print_no_offset(tmp_path):
+    output = run_deck(tmp_path / "free", 0.0734)
+    trials = max(figure(output, "trials_high"), figure(output, "trials_low"))
+    assert trials > 2, output
+    assert figure(run_deck(tmp_path / "at", 0.0734, most=int(trials)), "offset_mv") is not None
+    output = run_deck(tmp_path / "under", 0.0734, most=int(trials) - 1)
+    assert figure(output, "offset_mv") is None
     assert "search bracketed nothing" in output

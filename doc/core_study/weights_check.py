@@ -23,7 +23,7 @@ import linearity  # noqa: E402
 import sar_model  # noqa: E402
 from bench_output import BenchError  # noqa: E402
 
-DECK = Path(__file__).resolve().parent / "weights_ac.sp"
+DECK = ROOT / "benches" / "weights_ac.sp"
 STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
            "set ngbehavior=hsa"]
 

@@ -6,6 +6,9 @@ weights_ac: group weights as the small-signal response of the held top plate
 * the 15 switched groups is raised alone, and |v(top)| for a 1 V signal on
 * VREF at 1 kHz is in proportion to that group's capacitance to top, wiring
 * included. The main dummy, tied low inside the core, is never raised.
+* make carry runs it beside the capacitance read as a cross-check of the
+* predicted carry level, and doc/core_study/weights_check.py against the
+* read of each mismatch sample.
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0

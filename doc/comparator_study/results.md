@@ -65,7 +65,10 @@ offset, made after a low decision forced 30 mV below it with a 20 ns precharge
 between them. The figures below are from `signoff sim signoff/sar_core.toml
 comparator --samples 40` on the extracted comparator with `parasitics = "rc"`,
 beside the figures of the same bench in its earlier form on the
-capacitance-only extraction (commit 8c59fa4).
+capacitance-only extraction (commit 8c59fa4). The bench now interpolates
+its next trial from the parting of the latch nodes and reaches the same
+0.2 mV bracket in fewer trials; `doc/core_study/costs.md` compares the two
+searches on the same samples.
 
 | corner | mean (mV) | sigma (mV) | \|mean\| + 3 sigma (mV) | memory, greatest (mV) | decision_ns | charge_fc | C only: mean, sigma, \|mean\| + 3 sigma, memory (mV) |
 |---|---|---|---|---|---|---|---|

@@ -89,19 +89,30 @@ operating point fell back to gmin stepping.
 
 ## 5 The carry
 
-`benches/carry.sp` measures the weights as the held top plate's response
-(`weights_ac.sp`'s form, inside the same run), predicts the level of the
-transition into code 128 (64 and 192 in `make carry`), and converts that
-level less and plus 0.5 LSB at transistor level with the XSPICE register,
-each conversion after the last word of the code on the far side.
-`benches/carry.py` compares the codes with those that the behavioural loop
-gives on the measured weights, the main dummy weighed as the sub dummy,
-which the response cannot reach. One run takes 370 CPU-s at ss_1v62_m40c,
-which the CI does not hold beside the other benches, so the row stays in
-`signoff/pending` and `make carry` runs it. In `carry.md` every conversion
-gives the code that the weights predict, at the transitions into 64, 128
-and 192 and at both linearity corners (`carry_error_lsb` 0); the predicted
-levels lie at 63.999, 127.960 and 191.992 LSB.
+`benches/carry.py` reads the group capacitances from the extracted
+netlist as the linearity bench does (without mismatch), predicts the level
+of the transition into code 128 from them in closed form, and converts
+that level less and plus 0.5 LSB at transistor level with the XSPICE
+register (`benches/carry.sp`), each conversion after the last word of the
+code on the far side. It compares the codes with those that the
+behavioural loop gives on the same capacitances. The row runs in CI at
+both linearity corners. `make carry` runs the transitions into 64, 128 and
+192 with the held top plate's small-signal weights (`benches/weights_ac.sp`,
+the main dummy weighed as the sub dummy, which the response cannot reach)
+beside the read, as a cross-check of the predicted level.
+
+Until this form, the bench predicted the level from the small-signal
+weights alone, at 50 to 60 CPU-s a corner against 3.5 for the read, and
+ran only in `make carry` (370 CPU-s a run at ss_1v62_m40c). Both forms
+were run once on the same extraction (`signoff sim signoff/outside_ci.toml
+carry_check` at ss_1v62_m40c and ss_1v62_125c, on the working tree of the
+commit that adds this text): the read predicts the transition into 128 at
+127.959 LSB at both corners and the small-signal weights 127.960 LSB, a
+difference of 0.00095 and 0.00090 LSB, and both conversions gave the
+predicted codes (`carry_error_lsb` 0). In `carry.md` (the small-signal form,
+commit d1ea515) every conversion gives the code that the weights predict, at
+the transitions into 64, 128 and 192 and at both linearity corners, and
+the predicted levels lie at 63.999, 127.960 and 191.992 LSB.
 
 The first run on the extracted core at ss_1v62_m40c converted 128.46 LSB to
 129 where the weights predict 128. The cause was the deck, not the core:
