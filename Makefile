@@ -108,9 +108,9 @@ mc: all
 # conversions about the carries into codes 64, 128 and 192 with the
 # small-signal weights beside the read, outside CI
 carry: all
-	signoff sim signoff/outside_ci.toml carry_check --at carry=64,128,192 --out build/carry
+	signoff sim signoff/sar_core.toml carry --at carry=64,128,192 --at cross_check=1 --out build/carry
 	$(PYTHON) doc/core_study/carry_table.py build/carry/spec \
-		"signoff sim of carry_check at carry=64,128,192, tree $$(git describe --always --dirty)" \
+		"signoff sim of carry at carry=64,128,192 and cross_check=1, tree $$(git describe --always --dirty)" \
 		> doc/core_study/carry.md
 
 # 64-point coherent FFT at transistor level at every corner, outside CI,

@@ -5,11 +5,11 @@
 # extracted core as the linearity bench does (no mismatch outside a
 # mismatch run), predicts the level of the transition into code n from
 # them, and converts that level less and plus 0.5 LSB at transistor level
-# with benches/carry.sp. With --cross-check (make carry) it also runs the
-# held top plate's small-signal response (benches/weights_ac.sp) and
-# prints the level that those weights predict beside the read's.
+# with benches/carry.sp. With cross_check=1 (make carry: `signoff sim
+# signoff/sar_core.toml carry --at cross_check=1`) it also runs the held
+# top plate's small-signal response (benches/weights_ac.sp) and prints the
+# level that those weights predict beside the read's.
 
-import argparse
 import os
 import re
 import sys
@@ -33,8 +33,9 @@ PARAMETERS = re.compile(r"(?m)^\.param carry=\S+ level=\S+ thand=3u$")
 CASES = (1, 2)
 BITS = 8
 CARRIES = (64, 128, 192)
-# the level that the deck writes back must match the one it was given
-LEVEL_TOLERANCE = 1e-6
+# The deck writes back the level it was given with six significant
+# digits, 10 uV at most at 1.98 V.
+LEVEL_TOLERANCE = 1e-5
 
 
 # ------------------------------------------------------------ prediction ---
@@ -119,28 +120,26 @@ def small_signal(folder, header, netlist, nets):
     return small_signal_weights(values, nets)
 
 
-def carry_code():
-    """n from the corner parameter carry (signoff sim --at), else 128."""
-    text = os.environ.get("SIGNOFF_CARRY", "128")
+def parameter(name, default, allowed):
+    """The corner parameter NAME (signoff sim --at) as a whole number of
+    ALLOWED, else DEFAULT."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}", str(default))
     try:
         value = float(text)
     except ValueError:
-        raise BenchError(f"carry is '{text}', not a number")
-    if value not in CARRIES:
-        raise BenchError(f"carry {text} is none of {CARRIES}")
+        raise BenchError(f"{name} is '{text}', not a number")
+    if value not in allowed:
+        raise BenchError(f"{name} {text} is none of {allowed}")
     return int(value)
 
 
 # ------------------------------------------------------------------- main ---
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="converted codes about a carry against the weights' codes")
-    parser.add_argument("--cross-check", action="store_true",
-                        help="also predict the level from the small-signal weights")
-    arguments = parser.parse_args(argv)
+def main():
     try:
         nets, _ = sar_model.read_weights()
-        carry = carry_code()
+        carry = parameter("carry", 128, CARRIES)
+        cross_check = parameter("cross_check", 0, (0, 1))
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         header, netlist = signoff_files()
         vdd = linearity.limit("vdd")
@@ -154,7 +153,7 @@ def main(argv=None):
             raise BenchError(f"the deck ran carry {values['carry']:g} at {values['level']} V, "
                              f"not carry {carry} at {volts} V")
         result = figures(values, weights, nets)
-        if arguments.cross_check:
+        if cross_check:
             result["level_small_signal_lsb"] = level(small_signal(folder, header, netlist, nets), nets, carry) * 256
             result["level_difference_lsb"] = result["level_lsb"] - result["level_small_signal_lsb"]
         text = "".join(f"{name} = {value:.6g}\n" for name, value in result.items())

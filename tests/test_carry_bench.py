@@ -163,14 +163,29 @@ def test_carry_parameter(monkeypatch, text, expected):
         monkeypatch.delenv("SIGNOFF_CARRY", raising=False)
     else:
         monkeypatch.setenv("SIGNOFF_CARRY", text)
-    assert carry.carry_code() == expected
+    assert carry.parameter("carry", 128, carry.CARRIES) == expected
 
 
 @pytest.mark.parametrize("text", ["100", "128x", "nan"])
 def test_bad_carry_parameter_fails(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_CARRY", text)
     with pytest.raises(BenchError):
-        carry.carry_code()
+        carry.parameter("carry", 128, carry.CARRIES)
+
+
+@pytest.mark.parametrize("text, expected", [(None, 0), ("1", 1), ("0.0", 0)])
+def test_cross_check_parameter(monkeypatch, text, expected):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_CROSS_CHECK", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CROSS_CHECK", text)
+    assert carry.parameter("cross_check", 0, (0, 1)) == expected
+
+
+def test_cross_check_parameter_of_two_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CROSS_CHECK", "2")
+    with pytest.raises(BenchError):
+        carry.parameter("cross_check", 0, (0, 1))
 
 
 # ------------------------------------------------------------ cross-check ---

@@ -2,9 +2,9 @@
 # carry_table.py    table of the carry runs of make carry
 # ---------------------------------------------------------------------------
 # usage: python3 doc/core_study/carry_table.py SPEC_FOLDER RUN_NAME
-# SPEC_FOLDER is the spec folder that `signoff sim ... carry_check` left;
-# each run folder under carry_check/ must hold the carry.txt that its deck
-# wrote and the carry_figures.txt that benches/carry.py wrote.
+# SPEC_FOLDER is the spec folder that `signoff sim ... carry --at
+# cross_check=1` left; each run folder under carry/ must hold the carry.txt
+# that its deck wrote and the carry_figures.txt that benches/carry.py wrote.
 
 import argparse
 import sys
@@ -38,7 +38,7 @@ def main():
     parser.add_argument("run", help="the run named in the table")
     arguments = parser.parse_args()
     try:
-        found = rows(arguments.spec / "carry_check")
+        found = rows(arguments.spec / "carry")
     except BenchError as error:
         print(f"carry_table: {error}", file=sys.stderr)
         return 1

@@ -26,10 +26,9 @@ bottom-plate switch and the top-plate reset in `doc/switch_study`, and
 `doc/core_study/mc.md`, and `make carry` converts either side of the
 transitions into codes 64, 128 and 192 at the two linearity corners, with
 the held top plate's small-signal weights beside the read capacitances as
-a cross-check of each predicted level (the `carry_check` bench of
-`signoff/outside_ci.toml`, whose benches do not fit the CI time), and
-writes `doc/core_study/carry.md`; CI converts about the transition into
-128 alone. `make fft` converts 64 samples of a coherent
+a cross-check of each predicted level, and writes
+`doc/core_study/carry.md`; CI converts about the transition into 128
+alone. `make fft` converts 64 samples of a coherent
 sine at transistor level on the extracted core at every corner (the `fft`
 bench of `signoff/outside_ci.toml`) with the behavioural short form
 `fft_model` beside it, and writes `doc/core_study/fft.md` and
