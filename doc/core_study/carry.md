@@ -2,13 +2,15 @@
 
 # Conversions about the major carries
 
-From signoff sim of carry at carry=64,128,192 (make carry) on the tree committed with this file, whose parent is d1ea515.
+From signoff sim of carry at carry=64,128,192 and cross_check=1, tree c68ab25.
 
-| run | transition into | predicted level, LSB | input, LSB | converted | predicted | `carry_error_lsb` |
-|---|---|---|---|---|---|---|
-| ss_1v62_125c_carry_128.0 | 128 | 127.960 | 127.46 and 128.46 | 127 and 128 | 127 and 128 | 0 |
-| ss_1v62_125c_carry_192.0 | 192 | 191.992 | 191.49 and 192.49 | 191 and 192 | 191 and 192 | 0 |
-| ss_1v62_125c_carry_64.0 | 64 | 63.999 | 63.50 and 64.50 | 63 and 64 | 63 and 64 | 0 |
-| ss_1v62_m40c_carry_128.0 | 128 | 127.960 | 127.46 and 128.46 | 127 and 128 | 127 and 128 | 0 |
-| ss_1v62_m40c_carry_192.0 | 192 | 191.992 | 191.49 and 192.49 | 191 and 192 | 191 and 192 | 0 |
-| ss_1v62_m40c_carry_64.0 | 64 | 63.999 | 63.50 and 64.50 | 63 and 64 | 63 and 64 | 0 |
+The level of each transition is predicted from the group capacitances read from the extracted netlist, as `carry` does in CI, and from the held top plate's small-signal response beside it.
+
+| run | transition into | predicted level, LSB | small-signal level, LSB | input, LSB | converted | predicted | `carry_error_lsb` |
+|---|---|---|---|---|---|---|---|
+| ss_1v62_125c_carry_128.0_cross_check_1.0 | 128 | 127.959 | 127.960 | 127.46 and 128.46 | 127 and 128 | 127 and 128 | 0 |
+| ss_1v62_125c_carry_192.0_cross_check_1.0 | 192 | 191.991 | 191.992 | 191.49 and 192.49 | 191 and 192 | 191 and 192 | 0 |
+| ss_1v62_125c_carry_64.0_cross_check_1.0 | 64 | 63.998 | 63.999 | 63.50 and 64.50 | 63 and 64 | 63 and 64 | 0 |
+| ss_1v62_m40c_carry_128.0_cross_check_1.0 | 128 | 127.959 | 127.960 | 127.46 and 128.46 | 127 and 128 | 127 and 128 | 0 |
+| ss_1v62_m40c_carry_192.0_cross_check_1.0 | 192 | 191.991 | 191.992 | 191.49 and 192.49 | 191 and 192 | 191 and 192 | 0 |
+| ss_1v62_m40c_carry_64.0_cross_check_1.0 | 64 | 63.998 | 63.999 | 63.50 and 64.50 | 63 and 64 | 63 and 64 | 0 |
