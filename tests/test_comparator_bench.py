@@ -68,7 +68,7 @@ def figure(output, name):
     return float(match.group(1)) if match else None
 
 
-@pytest.mark.parametrize("vos", [0.005, -0.0123, 0.0734, -0.0901, 0.1995, -0.1995])
+@pytest.mark.parametrize("vos", [0.005, -0.0123, 0.0734, -0.0901, 0.099, -0.099, 0.1995, -0.1995])
 def test_search_finds_a_known_offset(tmp_path, vos):
     output = run_deck(tmp_path, vos)
     assert figure(output, "offset_mv") == pytest.approx(vos * 1000, abs=0.1), output

@@ -10,7 +10,6 @@ import argparse
 import concurrent.futures
 import os
 import re
-import resource
 import statistics
 import subprocess
 import sys
@@ -25,6 +24,8 @@ STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numd
 CELLS = ".include cells.spice"
 FIGURE = re.compile(r"^(offset_mv|memory_mv|trials_high|trials_low) = (\S+)$", re.M)
 TRIAL = re.compile(r"^decided\s*=", re.M)
+# what ngspice prints once it has read ngbehavior=hsa
+STARTED = "Compatibility modes selected: hs a"
 
 
 def header(run):
@@ -48,20 +49,24 @@ def simulate(deck, run, folder):
     init = folder / "startup"
     init.mkdir(exist_ok=True)
     (init / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(init), OMP_NUM_THREADS="1"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    if done.returncode:
-        raise BenchError(f"ngspice exited with {done.returncode} in {folder}")
+    # the child's own usage, which RUSAGE_CHILDREN cannot give with runs in
+    # several threads
+    with open(folder / "run.log", "w") as log:
+        child = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                 stdin=subprocess.DEVNULL,
+                                 env=dict(os.environ, SPICE_USERINIT_DIR=str(init.resolve()), OMP_NUM_THREADS="1"))
+        _, status, usage = os.wait4(child.pid, 0)
+    if os.waitstatus_to_exitcode(status):
+        raise BenchError(f"ngspice exited with {os.waitstatus_to_exitcode(status)} in {folder}")
+    text = (folder / "run.log").read_text()
+    if STARTED not in text:
+        raise BenchError(f"ngspice in {folder} did not read the start-up lines")
     found = dict(FIGURE.findall(text))
     return {
         "offset": float(found["offset_mv"]) if "offset_mv" in found else None,
         "memory": float(found["memory_mv"]) if "memory_mv" in found else None,
         "trials": len(TRIAL.findall(text)),
-        "cpu": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+        "cpu": usage.ru_utime + usage.ru_stime,
     }
 
 

@@ -46,12 +46,14 @@ on commit 8824e9b (user CPU of the whole command): `settle` 85, `current`
 | alternate, four conversions, with a 1e15 ohm shunt (the form now) | KLU | | | 489 | |
 | linearity, read of the units and wiring (the CI form) | | | | | 3.5 |
 | linearity weights as the held top plate's response (`weights_ac.sp`) | KLU | | | | 59.5 |
-| carry, weights and two conversions | KLU | | | | 370 |
+| carry, weights and two conversions (the form before) | KLU | | | | 370 |
+| carry, the read and two conversions (the CI form, `signoff sim` with extraction, two other runs on the machine) | KLU | | | | 285 |
 | alternate, four conversions | default | | | not finished after 13 CPU-minutes in its first conversion | |
 | one offset run of the comparator, no mismatch, as in issue 14 | KLU, reltol 1e-4 | 4.1 | 3.5 | 11.8 (RC comparator) | 8.6 (RC comparator) |
 | the same with `noopiter` | KLU, reltol 1e-4 | | | 9.6 | |
 | the same with `noopiter` and no decision-time run | KLU, reltol 1e-4 | | | 8.0 | |
-| the same with six trials over -100 mV to 100 mV and six in each fine search (the form now) | KLU, reltol 1e-4 | | | 7.2 | |
+| the same with six trials over -100 mV to 100 mV and six in each fine search | KLU, reltol 1e-4 | | | 7.2 | |
+| the interpolating search without reloads (the form now), mean of 40 samples | KLU, reltol 1e-4 | | | 2.71 | 2.11 |
 | `noise`, the four corners, trnoise cross-check at tt_1v80_27c only (the form now) | KLU, sparse for `.noise` | | | 309 in all | |
 | `energy`, one code in both modes: two clock-held cycles, the capacitance read and the charge solve of 512 cycles (the CI form) | KLU | | | 49 | |
 | one clock-held cycle of `energy.sp` alone (conventional, code 128) | KLU | | | 28 | |
@@ -124,6 +126,98 @@ about half of its cost (136 against 73 CPU-s with the clock held low).
   whole conversion gives 2, and its excursion came out 0.351 V against
   0.346 V: the strobes on the floating `top` move it, so the skipped ones
   change the code. It was not taken.
+
+## The carry row in CI
+
+The clean-clone CI run of commit 3ce4287 on this machine (`taskset -c 0,1
+bash .ci/run`, empty home folder, with single-thread study runs on four of
+the other six cores for part of it) took 3,159 s: the own build and tests
+to 94 s, lock, lvs, drc and pex 24 s, the spec group 2,011 s and the
+faults group 1,054 s. The spec group ran its benches two at a time in the
+order of their rows, and the lengths of its run folders, summed by bench,
+were `alternate` 1,599 s (four runs), `comparator` 894 s (160), `current`
+474 s (four), `track` 352 s (two), `linearity` 208 s (80), `energy` 162 s,
+`noise` 142 s, `hold` 77 s, `settle` 50 s and `fft_model` 10 s: 3,969 s of
+runs in 2,011 s. The faults group runs each fault with one core (signoff
+passes `-j 1`), so the 160 offset runs of `input_half_width` set its
+length. `carry` adds two runs of about 250 to 285 s, so the room came from
+the offset search, whose runs count once in each group.
+
+### Offset search
+
+The search was a bisection: six trials over -100 mV to 100 mV, then five
+in a 6.4 mV window after each decision, 16 transients, each after a
+`reset` that reloaded the circuit for `alterparam`. It is now the
+interpolating search that `benches/comparator.sp` describes: the sources
+are changed with `alter`, so the circuit loads once, and the next input is
+interpolated from the latch nodes' margins of the two trials that bracket
+the flip point, which ends at the same 0.2 mV bracket in 6 to 9 trials. Its
+window is -200 mV to 200 mV, so the half-width fault's flip points at
+ff_1v98_125c (96 mV to 100 mV, beyond the old window in 30 of 40 samples)
+are measured too.
+
+`doc/core_study/search_compare.py` ran both decks (the old one from commit
+3ce4287) on the header and cells of each of the 160 offset runs of the
+clean-clone CI run above, so that each draws the same mismatch sample,
+four runs at a time on four cores with nothing else on the machine. The
+table gives the offset row's figure by corner before and after, the
+largest change of one sample's offset, and the cost.
+
+| corner | runs | before: mean / sigma / abs(mean) + 3 sigma, mV | after | largest offset change, mV | greatest memory before / after, mV | trials a run before / after | CPU-s a run before / after |
+|---|---|---|---|---|---|---|---|
+| ff_1v98_125c | 40 | -0.256 / 2.987 / 9.216 | -0.264 / 2.982 / 9.209 | 0.0978 | 0.0645 / 0.0042 | 16.00 / 7.75 (5 to 9) | 6.46 / 2.94 |
+| ss_1v62_125c | 40 | -0.345 / 2.897 / 9.036 | -0.345 / 2.897 / 9.037 | 0.0009 | 0.0016 / 0.0017 | 16.00 / 6.90 (6 to 7) | 5.09 / 2.14 |
+| ss_1v62_m40c | 40 | -0.373 / 2.811 / 8.806 | -0.373 / 2.811 / 8.805 | 0.0029 | 0.0004 / 0.0004 | 16.00 / 6.90 (6 to 8) | 5.17 / 2.11 |
+| tt_1v80_27c | 40 | -0.318 / 2.878 / 8.953 | -0.320 / 2.880 / 8.960 | 0.0174 | 0.0029 / 0.0036 | 16.00 / 7.05 (6 to 8) | 5.94 / 2.71 |
+
+The 160 runs took 906 CPU-s before and 396 after. The same on the 160
+runs of the `input_half_width` fault in that CI run:
+
+| corner | runs | before: mean / sigma / abs(mean) + 3 sigma, mV | after | largest offset change, mV | greatest memory before / after, mV | trials a run before / after | CPU-s a run before / after |
+|---|---|---|---|---|---|---|---|
+| ff_1v98_125c | 40 | 91.236 / 1.624 / 96.109 (30 without) | 96.986 / 4.304 / 109.899 | 0.0816 | 0.0090 / 0.0088 | 16.00 / 11.68 (10 to 14) | 7.28 / 5.52 |
+| ss_1v62_125c | 40 | 74.786 / 4.230 / 87.475 | 74.786 / 4.230 / 87.475 | 0.0031 | 0.0355 / 0.0353 | 16.00 / 10.10 (9 to 12) | 6.27 / 3.66 |
+| ss_1v62_m40c | 40 | 48.649 / 4.180 / 61.187 | 48.649 / 4.180 / 61.187 | 0.0012 | 0.0004 / 0.0004 | 16.00 / 10.90 (8 to 13) | 5.66 / 3.57 |
+| tt_1v80_27c | 40 | 72.314 / 4.229 / 85.002 | 72.313 / 4.230 / 85.003 | 0.0106 | 0.0025 / 0.0020 | 16.00 / 11.20 (10 to 12) | 6.84 / 4.32 |
+
+They took 1,042 CPU-s before and 683 after; the old search printed no
+offset in 30 of the 40 runs at ff_1v98_125c.
+
+At the slow corners the latch nodes have not resolved 7 ns after the
+clock, both searches interpolate on those margins, and they agree within
+0.003 mV. At tt_1v80_27c and ff_1v98_125c they have, the bisection then
+gave about the middle of its last bracket, and the new search
+interpolates at the latest earlier time where the nodes are still apart
+by less than half the supply. A search with a 0.002 mV bracket on three
+samples a corner (samples 1 to 3 of a 10-sample `signoff sim` at each
+corner) put the flip points within 0.009 mV of the new search's offsets at
+ff_1v98_125c and 0.003 mV at tt_1v80_27c, where the old search was up to
+0.030 mV and 0.014 mV away, and within 0.001 mV of both at the slow
+corners. Its memory was 0.0015 to 0.0018 mV at ff_1v98_125c, where the
+old search printed 0.00003 to 0.00007 mV and the new one 0.0010 to
+0.0042 mV. The greatest memory before at ff_1v98_125c in the table,
+0.0645 mV (sample 20), comes from the old search's interpolation: after a
+high decision its last trial's latch nodes stood only 0.30 V apart, which
+weighed the flip point towards that trial, and after a low decision both
+last trials had resolved, which gave about the middle of the bracket.
+
+Without the reset, the circuit is not reloaded between trials. On
+ss_1v62_m40c sample 1, tt_1v80_27c sample 2 and ff_1v98_125c sample 4 of
+those runs, the new search with a reset and the sources altered again
+before each trial printed the same offset and memory to their six digits.
+
+### Carry
+
+`carry` predicts the level of the transition into 128 from the group
+capacitances that `linearity` reads (3.5 CPU-s) in place of the 15
+small-signal solves of the held top plate (50 to 60 CPU-s), and converts
+that level less and plus 0.5 LSB. `signoff sim signoff/sar_core.toml carry`
+took 285 s at ss_1v62_m40c and 247 s at ss_1v62_125c, extraction included,
+on the working tree of commit 81221bd with two other runs on the machine;
+the form with the small-signal solves took 370 CPU-s at ss_1v62_m40c. The
+read predicts 127.959 LSB at both corners and the small-signal weights
+127.960 LSB (`carry.md`, `make carry` on commit c68ab25), and both
+conversions give the predicted codes.
 
 ## Figures of these runs
 
