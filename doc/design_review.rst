@@ -90,7 +90,10 @@ review. The S, C and T rows name the study or run that made each figure.
        (30 ns at most, ss_1v62_m40c; 15 ns on the schematic) with the final
        value taken after a 50 us hold (``doc/core_study/results.md``
        section 6), and ``tests/test_settle_bench.py`` fails a DAC with a
-       1.5 us time constant. ``carry`` is open (``sar_core:spec:carry``).
+       1.5 us time constant. ``carry`` converts either side of the
+       127/128 transition in CI at both linearity corners and gives the
+       predicted codes (``carry_error_lsb`` 0, clean-clone CI run of commit
+       faacc45).
    * - R5
      - Transistor-level ramps, a 64-point FFT and both-mode energy runs at
        four corners take hours against a 60-minute CI.
@@ -103,17 +106,18 @@ review. The S, C and T rows name the study or run that made each figure.
        takes 136 CPU-s at tt_1v80_27c and 183 at ss_1v62_m40c with KLU
        (12 on the schematic), the operating point with 15 small-signal
        solves of the linearity weights 50 and 61 (2.6 and 2.2), and one
-       offset run of the RC comparator 7.2 in the form now committed
-       (4.1 on its schematic in the form of issue 14). What CI runs now,
-       ``linearity`` and its fault and the short form of ``energy`` (one
-       code in both modes a corner, about 50 CPU-s a corner) included and
-       ``carry`` and ``fft`` left out, comes to about 7,500 CPU-s against
-       the plan's 6,000 for everything, so the plan's allocation does not
-       hold: section 2 gives each line, its overrun and the form it takes.
-       The full forms run outside CI: ``make carry``, ``make fft`` (64
-       points a corner, 1 h 41 min on eight cores) and ``make energy`` (16
-       codes a corner, about 20 minutes on four). The CI wall time of each change is measured on a clean
-       clone pinned to two cores; the run of this change is in section 2.
+       offset run of the RC comparator 2.1 to 2.9 with the interpolating
+       search (5.1 to 6.5 with the bisection before it, on the same 160
+       samples). What CI runs now, ``carry`` included and ``fft`` left out,
+       comes to about 4,230 s of runs in the spec group and 700 s of offset
+       runs on one core in the faults group, against the plan's 6,000
+       CPU-s for everything: section 2 gives each line and the form it
+       takes. The full forms run outside CI: ``make carry`` (the carries
+       into 64 and 192, with the small-signal weights beside the read),
+       ``make fft`` (64 points a corner, 1 h 41 min on eight cores) and
+       ``make energy`` (16 codes a corner, about 20 minutes on four). The
+       CI wall time of each change is measured on a clean clone pinned to
+       two cores; the run of this change is in section 2.
    * - R6
      - An NMOS-only top-plate reset lets ``top`` reach 2.43 V at
        ss_1v62_m40c on a full-scale VIN step and fall below VSS on a falling
@@ -204,7 +208,12 @@ review. The S, C and T rows name the study or run that made each figure.
        to a loop that uses only weights.
      - minor
      - The ``carry`` row.
-     - Open. ``carry`` bench (``sar_core:spec:carry``).
+     - Done. ``carry`` predicts the transition into 128 from the group
+       capacitances read from the extracted core and converts 0.5 LSB
+       either side of it at transistor level at ss_1v62_m40c and
+       ss_1v62_125c, in CI (``carry_error_lsb`` 0 at both, clean-clone CI
+       run of commit faacc45); ``make carry`` adds the carries into 64 and
+       192 (``doc/core_study/carry.md``).
    * - S1
      - Off top-plate reset devices leak from ``top`` for a whole conversion
        when VIN is at a rail, and no row measured it. A 2 um/0.15 um PMOS
@@ -278,7 +287,8 @@ review. The S, C and T rows name the study or run that made each figure.
        ``memory_mv``, the difference of the flip points after a high and
        after a low decision, and the project row ``comparator_memory`` holds
        it under 1 mV for 40 samples at every corner (0.12 mV at most on the
-       extracted comparator). ``carry`` will cover the 127/128 transition.
+       extracted comparator). ``carry`` covers the 127/128 transition in
+       CI.
    * - T1
      - A grid that holds the units can still break the centroid limit. The
        weights {32 16 8 4 2 1 1} twice were placed on the 11 x 12 grid that
@@ -382,9 +392,10 @@ review. The S, C and T rows name the study or run that made each figure.
        plate's response costs 20 to 60 CPU-s a sample, so ``linearity``
        reads the same capacitances in 3.5 CPU-s a sample, and its 80
        samples and their repeat under ``msb_unit_removed`` take about 560
-       CPU-s against 1,600 allocated. ``carry`` (370 CPU-s a corner) does not
-       fit beside the core benches that exist (3,277 CPU-s against 1,100) and
-       runs in ``make carry``; its row stays in ``signoff/pending``.
+       CPU-s against 1,600 allocated. ``carry`` reads the same
+       capacitances in place of its small-signal solves and runs in CI
+       (about 250 to 290 s a corner); the room came from the offset
+       search (section 2).
    * - W3
      - Whole conversions in every core bench exceed the CI budget.
      - serious
@@ -398,7 +409,7 @@ review. The S, C and T rows name the study or run that made each figure.
        (``doc/core_study/costs.md``). A form that gave the register its
        first five decisions was tried and left out, because the skipped
        strobes changed the code (``costs.md``). ``carry`` converts twice a
-       corner from source-set words and runs in ``make carry``. ``energy``
+       corner from source-set words in CI. ``energy``
        converts nothing: sources drive the words of chosen codes with the
        comparator clock held (about 25 CPU-s a cycle against 136 for a
        conversion), one code in both modes a corner in CI and 16 codes in
@@ -476,16 +487,20 @@ measured cost of its form and marked so.
    * - comparator offset and memory, RC
      - 160
      - 1,000
-     - about 1,050, estimated from 7.2 a run with six fine trials
+     - 396 (906 with the bisection, on the same samples); 400 s of runs
+       in the CI run of faacc45
      - the decision-time run left out of CI (``timing=1`` outside it),
-       ``noopiter`` and six trials in each search took a run from 11.8 to
-       7.2 CPU-s, and five fine trials save two of its 18 transients
+       ``noopiter``; the search interpolates its next input on the latch
+       margins and alters its sources without reloading the circuit, 6 to
+       9 trials a run against 16 transients (``costs.md``)
    * - ``input_half_width`` (offset again)
      - 160
      - 1,000
-     - about 1,050
-     - as the line above; signoff gives each of the five faults one of the
-       two cores, so this rerun sets the length of the faults group
+     - 683 (1,042 with the bisection, on the same samples); 700 s on one
+       core in the CI run of faacc45
+     - as the line above, 8 to 14 trials a run for the fault's 46 mV to
+       100 mV; signoff gives each of the five faults one of the two cores,
+       so this rerun sets the length of the faults group
    * - noise, energy2b
      - 5
      - 150
@@ -519,8 +534,11 @@ measured cost of its form and marked so.
    * - carry
      - 2
      - in the line above
-     - 740 (370 a corner at ss_1v62_m40c)
-     - outside CI (``make carry``), the row stays pending
+     - 553 s of runs in the CI run of faacc45 (289 at ss_1v62_m40c, 264 at
+       ss_1v62_125c)
+     - in CI: the level from the read capacitances and two conversions a
+       corner; ``make carry`` runs the carries into 64 and 192 with the
+       small-signal weights beside the read
    * - energy CI form
      - 4
      - 200
@@ -537,8 +555,9 @@ measured cost of its form and marked so.
    * - total of what CI runs now
      -
      - 6,000 for everything
-     - about 7,500
-     - with the energy form and ``fft_model``; carry and the FFT left out
+     - 4,232 s of runs in the spec group and 729 s of faults, CI run of
+       faacc45
+     - with ``carry``, the energy form and ``fft_model``; the FFT left out
 
 The phases of the clean-clone CI runs of commits 936cf41 and d1ea515 are in
 ``doc/core_study/costs.md``: spec group 2,162 s and 2,465 s on two cores,
@@ -552,3 +571,17 @@ cross-check on request, took 3,141 s alone on the machine (spec group
 and ``fft_model``, took 3,026 s the same way (spec group 1,968 s, faults
 group 973 s; ``energy`` 41 to 47 s a corner): inside the 60-minute limit
 and a little over the 50-minute target.
+
+Commit faacc45 brings ``carry`` into CI and makes the room for it with the
+interpolating offset search. The clean-clone run of commit 3ce4287 on this
+machine took 3,159 s (spec group 2,011 s, faults group 1,054 s, with
+single-thread study runs on other cores for part of it). Commit faacc45,
+with nothing else on the machine, exited 0 with SIGNOFF PASS (every row of
+the spec group met, ``carry`` at both corners, the five faults caught) in
+2,960 s: the own build and tests 90 s, lock to pex 24 s, the spec group
+2,142 s and the faults group 729 s, inside the 50-minute target by 40 s.
+The benches that did not change took up to 16 % longer in their run
+folders than in the run of 3ce4287 (``current`` 531 against 474 s,
+``alternate`` 1,673 against 1,599 s, ``noise`` and ``hold`` the same), so
+the machine's pace moves the total by more than the margin
+(``doc/core_study/costs.md``).

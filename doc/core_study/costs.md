@@ -271,3 +271,23 @@ clone of main:
   only), the five faults caught, in 3,026 s. The spec group took 1,968 s
   and the faults group 973 s; `energy` took 41 to 47 s a corner and
   `fft_model` 2 to 3 s (the times of their run folders).
+- commit 3ce4287 on the machine of this page, the same way but with
+  single-thread study runs on four other cores for part of the run: exit
+  0, SIGNOFF OPEN (open: the carry row only), the five faults caught, in
+  3,159 s; the own build and tests to 94 s, lock, lvs, drc and pex 24 s,
+  the spec group 2,011 s and the faults group 1,054 s (section "The carry
+  row in CI").
+- commit faacc45, which brings `carry` into CI with the interpolating
+  offset search, with nothing else on the machine: exit 0, SIGNOFF PASS
+  (every row of the spec group met, `carry` 0 LSB at ss_1v62_m40c and
+  ss_1v62_125c, the five faults caught), in 2,960 s. The own build and
+  tests took 90 s, lock, lvs, drc and pex 24 s, the spec group 2,142 s and
+  the faults group 729 s. In the spec group the run folders summed to
+  4,232 s: `alternate` 1,673 s, `carry` 553 s (289 s at ss_1v62_m40c and
+  264 s at ss_1v62_125c), `current` 531 s, `comparator` 400 s, `track`
+  389 s, `linearity` 217 s, `energy` 180 s, `noise` 143 s, `hold` 77 s,
+  `settle` 58 s and `fft_model` 10 s. In the faults group the 160 offset
+  runs of `input_half_width` took 696 s on one core, and the other faults
+  ended 240 s into the group. The benches that did not change took up to
+  16 % longer than in the run of 3ce4287 (`current` 531 against 474 s,
+  `settle` 58 against 50 s, `noise` and `hold` the same).

@@ -103,16 +103,14 @@ beside the read, as a cross-check of the predicted level.
 
 Until this form, the bench predicted the level from the small-signal
 weights alone, at 50 to 60 CPU-s a corner against 3.5 for the read, and
-ran only in `make carry` (370 CPU-s a run at ss_1v62_m40c). Both forms
-were run once on the same extraction (`signoff sim signoff/outside_ci.toml
-carry_check` at ss_1v62_m40c and ss_1v62_125c, on the working tree of the
-commit that adds this text): the read predicts the transition into 128 at
-127.959 LSB at both corners and the small-signal weights 127.960 LSB, a
-difference of 0.00095 and 0.00090 LSB, and both conversions gave the
-predicted codes (`carry_error_lsb` 0). In `carry.md` (the small-signal form,
-commit d1ea515) every conversion gives the code that the weights predict, at
-the transitions into 64, 128 and 192 and at both linearity corners, and
-the predicted levels lie at 63.999, 127.960 and 191.992 LSB.
+ran only in `make carry` (370 CPU-s a run at ss_1v62_m40c). `make carry`
+on commit c68ab25 ran both on the same extraction (`carry.md`): the read
+predicts the transition into 128 at 127.959 LSB at both corners and the
+small-signal weights at 127.960 LSB, 0.00095 and 0.00090 LSB apart, the
+transitions into 64 and 192 agree as closely (63.998 against 63.999 LSB,
+191.991 against 191.992 LSB), and every conversion gives the predicted
+code (`carry_error_lsb` 0). The small-signal form of commit d1ea515 had
+put the three levels at 63.999, 127.960 and 191.992 LSB.
 
 The first run on the extracted core at ss_1v62_m40c converted 128.46 LSB to
 129 where the weights predict 128. The cause was the deck, not the core:
