@@ -157,35 +157,32 @@ def test_deck_without_its_parameter_line_fails(tmp_path, monkeypatch):
         carry.conversion_deck("header.spice", "cells.spice", 128, 0.81)
 
 
-@pytest.mark.parametrize("text, expected", [(None, 128), ("64", 64), ("192.0", 192)])
-def test_carry_parameter(monkeypatch, text, expected):
+@pytest.mark.parametrize("name, default, allowed, text, expected", [
+    ("carry", 128, carry.CARRIES, None, 128),
+    ("carry", 128, carry.CARRIES, "64", 64),
+    ("carry", 128, carry.CARRIES, "192.0", 192),
+    ("cross_check", 0, (0, 1), None, 0),
+    ("cross_check", 0, (0, 1), "1", 1),
+    ("cross_check", 0, (0, 1), "0.0", 0),
+])
+def test_parameter(monkeypatch, name, default, allowed, text, expected):
     if text is None:
-        monkeypatch.delenv("SIGNOFF_CARRY", raising=False)
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
     else:
-        monkeypatch.setenv("SIGNOFF_CARRY", text)
-    assert carry.parameter("carry", 128, carry.CARRIES) == expected
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", text)
+    assert carry.parameter(name, default, allowed) == expected
 
 
-@pytest.mark.parametrize("text", ["100", "128x", "nan"])
-def test_bad_carry_parameter_fails(monkeypatch, text):
-    monkeypatch.setenv("SIGNOFF_CARRY", text)
+@pytest.mark.parametrize("name, default, allowed, text", [
+    ("carry", 128, carry.CARRIES, "100"),
+    ("carry", 128, carry.CARRIES, "128x"),
+    ("carry", 128, carry.CARRIES, "nan"),
+    ("cross_check", 0, (0, 1), "2"),
+])
+def test_bad_parameter_fails(monkeypatch, name, default, allowed, text):
+    monkeypatch.setenv(f"SIGNOFF_{name.upper()}", text)
     with pytest.raises(BenchError):
-        carry.parameter("carry", 128, carry.CARRIES)
-
-
-@pytest.mark.parametrize("text, expected", [(None, 0), ("1", 1), ("0.0", 0)])
-def test_cross_check_parameter(monkeypatch, text, expected):
-    if text is None:
-        monkeypatch.delenv("SIGNOFF_CROSS_CHECK", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_CROSS_CHECK", text)
-    assert carry.parameter("cross_check", 0, (0, 1)) == expected
-
-
-def test_cross_check_parameter_of_two_fails(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CROSS_CHECK", "2")
-    with pytest.raises(BenchError):
-        carry.parameter("cross_check", 0, (0, 1))
+        carry.parameter(name, default, allowed)
 
 
 # ------------------------------------------------------------ cross-check ---
