@@ -29,9 +29,9 @@ comparator: input offset by an interpolating search while strobing
 * points lie a memory apart. A search that brackets nothing within the
 * window, or takes more than 16 trials, prints no offset.
 *
-* On 40 samples of the extracted comparator, 10 at each corner, the
-* bisection took 16 transients a run and this search 6 to 9, and the
-* offsets moved by at most 0.08 mV (doc/core_study/costs.md).
+* On the 160 samples of the clean-clone CI run of commit 3ce4287 the
+* bisection took 16 transients a run and this search 5 to 9, and no
+* sample's offset moved by more than 0.098 mV (doc/core_study/costs.md).
 *
 * The offset is the mean of the two flip points and the memory the
 * magnitude of their difference. With timing=1 (`signoff sim
