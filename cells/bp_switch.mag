@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798157381
+timestamp 1798307774
 << error_p >>
 rect 0 2920 1610 5480
 rect 60 660 132 1460
@@ -20,6 +20,8 @@ rect 1376 660 1448 860
 rect 1478 660 1550 860
 << nwell >>
 rect 0 2920 1610 5480
+<< pwell >>
+rect 0 0 1610 2000
 << nmos >>
 rect 132 660 162 1460
 rect 234 660 264 1460
@@ -774,6 +776,8 @@ flabel metal2 504 2480 504 2480 0 FreeSans 0 0 0 0 sample
 port 6 nsew
 flabel metal2 1520 5440 1520 5440 0 FreeSans 0 0 0 0 VDD
 port 7 nsew
+flabel pwell 20 20 20 20 0 FreeSans 0 0 0 0 VSS
+flabel nwell 20 2940 20 2940 0 FreeSans 0 0 0 0 VDD
 << properties >>
 string FIXED_BBOX 0 0 1610 5480
 << end >>

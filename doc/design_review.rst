@@ -367,6 +367,13 @@ review. The S, C and T rows name the study or run that made each figure.
        (``track``) and 0.0047 V (``alternate``), and the rows are met; the
        cause of the difference from the schematic is not studied
        (``doc/core_study/results.md`` section 6).
+   * - T5
+     - ``bp_switch`` did not match its schematic alone: no label named its
+       n-well and p-substrate.
+     - minor
+     - A p-well under the NMOS devices labelled VSS; the n-well labelled
+       VDD.
+     - Signoff's lvs of ``bp_switch`` alone, with VDD and VSS joined.
    * - W1
      - Weights stepped on a floating ``top`` average the non-linear charge
        of the reset, the comparator gate and the junctions over swings of up
@@ -479,7 +486,7 @@ measured cost of its form and marked so.
      - 400
      - about 250 (130 s wall)
      - as before; the core's shield, ring and coupling checks add 13 s
-   * - lock, drc, lvs, pex (seven cells)
+   * - lock, drc, lvs, pex (eight cells)
      -
      - 300
      - see the CI run below
