@@ -8,6 +8,11 @@ split-capacitor SAR ADC at 1.8 V and 10 kS/s. Every layout of the core is built
 by the tiler from the leaf cells in `cells/`, and every schematic is written in
 SPICE or typed out from the one weight list `design/weights.tcl`.
 
+`VCM` must come from a low-impedance source at VDD/2, as in every bench. It
+is the comparator's reference input and takes the comparator's kickback and
+the top-plate reset's charge, so an undecoupled resistive divider fails the
+offset row, and a `VCM` that recharges slowly shifts the codes.
+
 ## 1 Set-up
 
 Two commands build and check the project from a clean clone.
